@@ -1,0 +1,38 @@
+SIGNOFF_CONFIG := signoff/sabrereadout.toml
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all build fit loop test pytest signoff pending clean
+
+all: loop
+
+build: build/delay_chain.sp
+
+fit:
+	$(PYTHON) design/fir_fit.py
+
+loop: build
+	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
+
+test: build pytest signoff pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	signoff run $(SIGNOFF_CONFIG) | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+DELAY_CHAIN_PORTS := clk rst_n d q0 q1 q2 q3 qb0 qb1 qb2 qb3 bs VDD VSS
+
+build/delay_chain.sp: rtl/delay_chain.sv rtl/delay_chain.tcl rtl/spice_netlist.py
+	mkdir -p build
+	yosys -q -l build/delay_chain.yosys.log -c rtl/delay_chain.tcl
+	$(PYTHON) rtl/spice_netlist.py build/delay_chain.json --ports "$(DELAY_CHAIN_PORTS)" --no-cells -o $@
+
+clean:
+	rm -rf build

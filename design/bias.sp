@@ -1,0 +1,149 @@
+* bias generator
+.subckt bias VREF ib_gm ib_ota ib_gm2 iref vcm vcmvg VDD VSS
+
+* constant-gm core
+* w/l of 20 keeps 1 uA in weak inversion, so the current tracks n UT / R
+XMcore_n1 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_n2 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* nine times the diode, ln 9 across nine resistor units gives 1 uA at tt
+XMcore_k1 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k2 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k3 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k4 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k5 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k6 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k7 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k8 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k9 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k10 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k11 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k12 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k13 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k14 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k15 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k16 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k17 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k18 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRcore1 rc rc1 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore2 rc1 rc2 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore3 rc2 rc3 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore4 rc3 rc4 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore5 rc4 rc5 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore6 rc5 rc6 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore7 rc6 rc7 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore8 rc7 rc8 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRcore9 rc8 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+* w=4 l=8, long for output resistance, is the unit of every pmos output below
+XMcore_p ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcore_pd pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* start-up
+* six long minimum devices in series pull sn up with about 120 nA at tt
+XMpull1 pull1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpull2 pull2 VSS pull1 VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpull3 pull3 VSS pull2 VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpull4 pull4 VSS pull3 VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpull5 pull5 VSS pull4 VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+XMpull6 sn VSS pull5 VDD sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* two core diode units sink up to 1 uA, which holds sn near VSS once the core runs
+XMsense1 sn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsense2 sn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* small, it only has to lift ng out of the zero-current state
+XMstart pg sn ng VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias outputs, 5, 2 and 1 core units
+XMib_gm_1 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_2 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_3 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_4 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_5 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_ota_1 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_ota_2 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm2_1 ib_gm2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* regulation amplifier
+* two core diode units, 1 uA
+XMtail1 tail ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMtail2 tail ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* 32 um2 each for offset, near weak inversion at 0.5 uA
+XMin_ref ao VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMin_fb ad vcm tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* lvt loads keep ao high enough for the input pair at slow_cold
+XMload_d ad ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_o ao ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* miller capacitor around the pass device, 3.2 pF
+XCcomp ao vcmvg sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* pass device and reference string
+* Rref is driven from a pmos pass device and not from the nmos that sinks iref, because the
+* dac reference diode leaves less than 0.7 V for that nmos at slow_cold, under the 0.9 V of Rref.
+* 3 uA a unit, the copy below matches it with its drain held near the same 1.0 V
+XMpass1 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMpass2 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* two units above Rref put vcmvg at 20/18 of VREF
+XRtop1 vcmvg top1 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRtop2 top1 vcm VSS sky130_fd_pr__res_high_po w=2 l=50
+* Rref, 18 units
+XRref1 vcm ref1 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref2 ref1 ref2 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref3 ref2 ref3 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref4 ref3 ref4 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref5 ref4 ref5 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref6 ref5 ref6 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref7 ref6 ref7 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref8 ref7 ref8 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref9 ref8 ref9 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref10 ref9 ref10 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref11 ref10 ref11 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref12 ref11 ref12 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref13 ref12 ref13 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref14 ref13 ref14 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref15 ref14 ref15 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref16 ref15 ref16 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref17 ref16 ref17 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref18 ref17 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+
+* iref sink
+* half of the pass device, 3 uA
+XMcopy nd ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* each leg is a self-cascode over eight resistor units (0.2 V at 3 uA), so the sink holds
+* its ratio while iref moves from 0.7 V to 1.3 V across the corners
+XMsink_dc nd nd sinkm_d VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMsink_d sinkm_d nd sinks_d VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRsink_d1 sinks_d sinkd1 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_d2 sinkd1 sinkd2 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_d3 sinkd2 sinkd3 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_d4 sinkd3 sinkd4 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_d5 sinkd4 sinkd5 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_d6 sinkd5 sinkd6 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_d7 sinkd6 sinkd7 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_d8 sinkd7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+XMsink_ac iref nd sinkm_a VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMsink_a sinkm_a nd sinks_a VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRsink_a1 sinks_a sinka1 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_a2 sinka1 sinka2 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_a3 sinka2 sinka3 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_a4 sinka3 sinka4 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_a5 sinka4 sinka5 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_a6 sinka5 sinka6 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_a7 sinka6 sinka7 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_a8 sinka7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+XMsink_bc iref nd sinkm_b VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMsink_b sinkm_b nd sinks_b VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRsink_b1 sinks_b sinkb1 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_b2 sinkb1 sinkb2 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_b3 sinkb2 sinkb3 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_b4 sinkb3 sinkb4 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_b5 sinkb4 sinkb5 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_b6 sinkb5 sinkb6 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_b7 sinkb6 sinkb7 VSS sky130_fd_pr__res_high_po w=2 l=50
+XRsink_b8 sinkb7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+
+* estimated wire loads
+cwib_gm ib_gm VSS 30f
+cwib_ota ib_ota VSS 30f
+cwib_gm2 ib_gm2 VSS 30f
+cwiref iref VSS 30f
+cwvcm vcm VSS 50f
+cwvcmvg vcmvg VSS 50f
+.ends bias

@@ -1,0 +1,30 @@
+# loop design without c1_f, for the fit script tests
+
+[loop]
+clock_hz = 512000
+band_hz = [10, 1000]
+full_scale_v = 0.1
+excess_delay_ts = 0.5
+k1 = 0.75
+k2 = 0.175
+ntf_peak_max = 2.5
+main_taps = 4
+
+[front_end]
+rdeg_ohm = 24950
+gm_s = 6.0e-4
+
+[second_integrator]
+c2_f = 110e-12
+
+[summer]
+ra_ohm = 1.5e6
+rb_ohm = 1.5e6
+node_f = 150e-15
+
+[checks]
+rc_spread = [0.78, 1.0, 1.23]
+swing_max_v = 0.4
+tone_dbfs = -6
+tone_hz = 250
+samples = 65536

@@ -1,0 +1,63 @@
+# Sabrereadout
+
+Sabrereadout is the readout channel of a SKY130 sensor chip: a second-order
+continuous-time delta-sigma modulator with a one-bit quantiser and a four-tap
+FIR DAC in the feedback. It converts a 100 mV differential full-scale input at
+a 0.9 V common mode in a 10 Hz to 1 kHz band with a 512 kHz clock, from one
+supply of 1.62 V to 1.98 V, over -40 C to 85 C. The sensor sees only gates.
+
+```
+ INP ─┐                 vgp/vgn                 x1                    x2
+ INN ─┴─► gm_input ──────────►  ota1 (C1) ───────┬──► gm2 (C2) ─────────┐
+              ▲                     ▲              │                     │
+              │  vgcm loop           │ main taps    └── Ra ──► y ◄── Rb ──┘
+              │                     │                          ▲   │
+ VREF ─► bias ─┴──► dac_array ──► dac_switches ──── comp taps ──┘   ▼
+                                     ▲                        comparator ◄── CLK (rise)
+                                     │                             │  SR latch
+                                     └── Q[3:0], QB[3:0] ◄── delay_chain ◄── CLK (fall), RST_N
+                                                               BS ◄─┘
+```
+
+The first integrator is a degenerated nfet_01v8_lvt Gm stage with split tails
+driving the virtual ground of a two-stage Miller OTA with MIM integrating
+capacitors. The second integrator is a Gm-C stage, and both integrator outputs
+meet at a resistive summing node ahead of a StrongARM comparator. The delay
+chain is SystemVerilog mapped to sky130_fd_sc_hd cells. Its four flops drive
+the main taps into the virtual ground and a compensation DAC into the summing
+node. The taps come from a least-squares fit, so the loop gain in z equals that
+of the NRZ design (``design/fir_fit.py``).
+
+## Results
+
+RESULTS_TABLE
+
+The full list of rows that are not met yet, and of parts not built yet, is
+`signoff/pending`.
+
+## Set-up and use
+
+The project needs the SKY130 PDK under `$PDK_ROOT`, ngspice, Yosys, and
+`signoff`, the project's sign-off command. Only a `signoff run` whose last
+line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failing
+item is on the pending list.
+
+| command | what it does |
+|---|---|
+| `make` | builds the delay chain netlist and runs the loop bench at tt, printing the bitstream mean |
+| `make test` | CI's checks: build, the project's tests, `signoff run` on every configuration, and the pending list |
+| `make fit` | prints the FIR fit and the component values |
+
+CI runs `bash .ci/run`, which installs numpy, scipy and pytest and then runs
+`make test`.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| `design/` | one SPICE subcircuit a block, the top cell `sabrereadout`, the fit script and its inputs |
+| `rtl/` | the delay chain in SystemVerilog, its Yosys script and the SPICE netlist generator |
+| `benches/` | ngspice testbenches, one for each row of the sign-off configuration |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the project's own scripts, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| `doc/` | design review, design notes |
