@@ -1,4 +1,4 @@
-common mode loops of the first integrator, one phase margin for each
+common mode loops of the first and second integrators, one phase margin for each
 
 * supplies and references
 Vdd VDD 0 {vdd}
@@ -24,7 +24,10 @@ xdac iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 
 + VDD 0 dac_array
 
 * next stages on x1
-xgm2 x1p x1n x2p x2n vcm ib_gm2 VDD 0 gm2
+* gm2's sense pairs see vcm and the output common mode with equal and opposite gain, so a
+* source in series with its own vcm pin gives T/(1 + T) of its loop at the output
+Vinj_gm2 vcm vcm_gm2 dc 0 ac 0
+xgm2 x1p x1n x2p x2n vcm_gm2 ib_gm2 VDD 0 gm2
 xsum x1p x1n x2p x2n yp yn 0 summer
 
 * 2 MOhm across each C1 gives a dc operating point in this bench alone
@@ -54,9 +57,24 @@ set num_threads=1
 op
 let x1_op_mv = 1000*(v(x1p) - v(x1n))
 print x1_op_mv
+
 let tc_head = @r.xrtc.rhead[resistance]
 let tc_factor = (-1/i(Vtc) - tc_head)/@r.xrtc.rbody[resistance]
 echo res_temperature_factor = $&tc_factor
+
+* output common mode loop of gm2
+alter @Vinj_gm2[acmag] = 1
+ac dec 40 10 1g
+let gm2_ratio = ((v(x2p) + v(x2n))/2)/(v(vcm_gm2) - v(vcm))
+let gm2_loop = gm2_ratio/(1 - gm2_ratio)
+let gm2_magnitude = mag(gm2_loop)
+let gm2_phase = 180/pi*cph(gm2_loop)
+meas ac gm2_unity_hz when gm2_magnitude=1 fall=1
+meas ac gm2_phase_at_unity find gm2_phase when gm2_magnitude=1 fall=1
+let pm_gm2 = 180 + gm2_phase_at_unity
+echo pm_deg = $&pm_gm2
+alter @Vinj_gm2[acmag] = 0
+setplot op1
 
 * move the sense resistors and capacitors of both loops into the bench copies
 let r_value = @r.xgm.xrcmp.rhead[resistance] + tc_factor*@r.xgm.xrcmp.rbody[resistance]
@@ -86,7 +104,7 @@ alter @Vprobe_vg[acmag] = 0
 alter @Iprobe_vg[acmag] = 1
 ac dec 40 100 1g
 let current_ratio = -(1 + i(Vprobe_vg))/i(Vprobe_vg)
-let loop_gain = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
+let loop_gain = (ac2.voltage_ratio*current_ratio - 1)/(ac2.voltage_ratio + current_ratio + 2)
 let vg_magnitude = mag(loop_gain)
 let vg_phase = 180/pi*cph(loop_gain)
 meas ac vg_unity_hz when vg_magnitude=1 fall=1
@@ -103,7 +121,7 @@ alter @Vprobe_x1[acmag] = 0
 alter @Iprobe_x1[acmag] = 1
 ac dec 40 100 1g
 let current_ratio = -(1 + i(Vprobe_x1))/i(Vprobe_x1)
-let loop_gain = (ac3.voltage_ratio*current_ratio - 1)/(ac3.voltage_ratio + current_ratio + 2)
+let loop_gain = (ac4.voltage_ratio*current_ratio - 1)/(ac4.voltage_ratio + current_ratio + 2)
 let x1_magnitude = mag(loop_gain)
 let x1_phase = 180/pi*cph(loop_gain)
 meas ac x1_unity_hz when x1_magnitude=1 fall=1

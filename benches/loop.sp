@@ -7,10 +7,10 @@ sabrereadout loop, +50 mV dc input
 .save v(BS) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 .meas tran bs_average avg v(BS) from={68*period} to={324*period}
-.meas tran x1_max max v(xdut.x1p,xdut.x1n) from={68*period} to={324*period}
-.meas tran x1_min min v(xdut.x1p,xdut.x1n) from={68*period} to={324*period}
-.meas tran x2_max max v(xdut.x2p,xdut.x2n) from={68*period} to={324*period}
-.meas tran x2_min min v(xdut.x2p,xdut.x2n) from={68*period} to={324*period}
+.meas tran x1_max max par('v(xdut.x1p)-v(xdut.x1n)') from={68*period} to={324*period}
+.meas tran x1_min min par('v(xdut.x1p)-v(xdut.x1n)') from={68*period} to={324*period}
+.meas tran x2_max max par('v(xdut.x2p)-v(xdut.x2n)') from={68*period} to={324*period}
+.meas tran x2_min min par('v(xdut.x2p)-v(xdut.x2n)') from={68*period} to={324*period}
 .meas tran mean param='2*bs_average/vdd-1'
 .meas tran x1_peak_v param='max(abs(x1_max),abs(x1_min))/2'
 .meas tran x2_peak_v param='max(abs(x2_max),abs(x2_min))/2'

@@ -1,58 +1,46 @@
 * first integrator amplifier with its integrating capacitors
 .subckt ota1 vgp vgn x1p x1n vcm ib_ota VDD VSS
 
-* bias reference
-* long channels in every mirror for output resistance
-XMbias ib_ota ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias reference for ib_ota
+XMbias ib_ota ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l of 8 in every mirror for output resistance
 
 * input pair
-* w/l of 20 holds 3 uA in weak inversion for the most gm per current, l of 3 for output resistance
-XMinp fa vgp tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-XMinn fb vgn tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16
-* 6 uA, three times the reference
-XMtail tail ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XMinp fa vgp tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ w/l of 20 holds 3 uA in weak inversion, l of 3 for gain
+XMinn fb vgn tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ matches XMinp
+XMtail tail ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 uA, three times the reference
 
-* first stage loads, driven by the output common mode loop
-* twice the cmfb diode, 3 uA each
-XMloada fa pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMloadb fb pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* first stage loads under the output common mode loop
+XMloada fa pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the cmfb diode, 3 uA
+XMloadb fb pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMloada
 
-* output stage
-* w/l of 20 gives 0.1 V of saturation voltage for the top of the swing, and leaves the first stage loads 0.3 V at fast_hot
-XMoutp x1p fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMoutn x1n fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-* 10 uA sinks, five times the reference
-XMsinkp x1p ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMsinkn x1n ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* output stage, fa drives x1p so that C1 from vgn closes the loop
+XMoutp x1p fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ w/l of 20 reaches 1.3 V at 1.62 V and leaves the loads 0.4 V at fast_hot
+XMoutn x1n fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches XMoutp
+XMsinkp x1p ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 uA, five times the reference
+XMsinkn x1n ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=8 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XMsinkp
 
 * miller compensation
-* 1.5 pF sets the unity gain near 8 MHz with the input pair's gm
-XCcp ccp x1p sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-XCcn ccn x1n sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-* 25 kOhm puts the zero near the output pole, which is worth 15 deg of margin over 15 kOhm
-XRzp fa ccp VSS sky130_fd_pr__res_high_po w=1 l=77
-XRzn fb ccn VSS sky130_fd_pr__res_high_po w=1 l=77
+XCcp ccp x1p sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pF, loop crossover near 8 MHz
+XCcn ccn x1n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ matches XCcp
+XRzp fa ccp VSS sky130_fd_pr__res_high_po w=1 l=85 $ 28 kOhm puts the zero near the output pole
+XRzn fb ccn VSS sky130_fd_pr__res_high_po w=1 l=85 $ matches XRzp
 
-* integrating capacitors, 30 pF each
-XC1n vgp x1n sky130_fd_pr__cap_mim_m3_1 w=122 l=122
-XC1p vgn x1p sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+* integrating capacitors
+XC1n vgp x1n sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF for the swing at fast_hot
+XC1p vgn x1p sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ matches XC1n
 
 * output common mode sense
-* 1 MOhm each, several times the output resistance so the gain stays up
-XRcmp x1p cms VSS sky130_fd_pr__res_high_po w=1 l=3076
-XRcmn x1n cms VSS sky130_fd_pr__res_high_po w=1 l=3076
-* 0.4 pF across each resistor cancels the pole at the sense node
-XCcmp x1p cms sky130_fd_pr__cap_mim_m3_1 w=14 l=14
-XCcmn x1n cms sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+XRcmp x1p cms VSS sky130_fd_pr__res_high_po w=1 l=6153 $ 2 MOhm, light enough to keep 70 dB of gain at 0.4 V swing
+XRcmn x1n cms VSS sky130_fd_pr__res_high_po w=1 l=6153 $ matches XRcmp
+XCcmp x1p cms sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF removes the pole of the sense node
+XCcmn x1n cms sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matches XCcmp
 
-* output common mode amplifier
-XMcms pcm cms cm_s VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMcmr pref vcm cm_s VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 3 uA, one and a half times the reference
-XMcmtail cm_s ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* half a first stage load, 1.5 uA each
-XMpcm pcm pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* output common mode amplifier, the sense side feeds the load diode
+XMcms pcm cms cm_s VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail saturated with inputs at 0.9 V
+XMcmr pref vcm cm_s VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMcms
+XMcmtail cm_s ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, one and a half times the reference
+XMpcm pcm pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a first stage load at 1.5 uA
+XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMpcm, so both drains sit alike
 
 * wire loads toward gm2 and the summer, estimated
 cwx1p x1p VSS 50f

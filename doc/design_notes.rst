@@ -22,3 +22,138 @@ Swing at fast R x C
   loop does the same (0.51 V to 0.83 V), so the FIR DAC is not the cause.
   Fix: none yet. The swing test at 0.78 stays in as a listed miss, and the
   loop benches print the peak x1 swing at every corner.
+
+Summing node settling
+  Cause: the first summer used res_high_po 1 um wide and 4.6 mm long, whose
+  own capacitance (about 0.24 pF at each end) made each y node a 0.4 us RC,
+  so a step on y was still 8% unsettled at the next rising edge.
+  Fix: minimum-width resistors (w = 0.35 um, l = 1506 um), which settle y in
+  about 55 ns with the wire load.
+
+First integrator
+----------------
+
+PMOS threshold
+  Cause: pfet_01v8 has a threshold near 1.0 V at low current (above 1.1 V at
+  slow_cold), which left the degenerated loads no headroom at 1.62 V and put
+  the vgcm reference device in triode.
+  Fix: pfet_01v8_lvt for the loads and every PMOS of the first integrator.
+
+Virtual-ground common-mode error
+  Cause: the common-mode amplifier's tail was not twice the current that the
+  load diode lacks at balance, which left a 48 mV error.
+  Fix: the tail is ratioed to that current, with matched degeneration.
+
+HD3 limited by the tail current
+  Cause: with gm/Id at the weak-inversion limit, gm x Rdeg is about 13 at tt,
+  and HD3 was -81.4 dBc at tt and -75.4 dBc at fast_hot with 20 uA tails. The
+  constant-gm bias also drops the tails to about 17 uA at slow_cold.
+  Fix: 25 uA tails, which cost 10 uA of supply current.
+
+OTA distortion
+  Cause: the 150 kOhm load of the HD3 bench cut ota1's gain to 53 dB, and the
+  third harmonic of the virtual-ground error lands on x1.
+  Fix: longer channels, 2 MOhm common-mode sense and a longer output device.
+
+OTA phase margin
+  Cause: the larger input pair and output device moved the second pole in,
+  leaving 44 to 59 degrees.
+  Fix: output device l = 1.5 um, nulling resistor 28 kOhm, Miller capacitor
+  1.8 pF.
+
+Virtual-ground loop phase margin
+  Cause: the gate pole of the two 1000 um2 load devices on a 3 uA diode sat
+  near crossover (51 degrees).
+  Fix: 100 kOhm of degeneration on the common-mode pair.
+
+Second integrator and comparator
+--------------------------------
+
+Mirror ratios
+  Cause: a wide device carries far less than its width ratio to a narrow one
+  (a w = 20 um PMOS gave 5.3 times a w = 2 um one), because the kit bins its
+  models by width.
+  Fix: every mirror ratio is a count of unit devices.
+
+gm2 body effect
+  Cause: with the pair's bulk at VSS, Gm2 fell to 8.6 uS with ten resistor
+  units between the sources.
+  Fix: eight units.
+
+gm2 output resistance and common-mode range
+  Cause: the fold sources had little drain voltage and short cascodes (38 MOhm
+  a side), and with 250 kOhm degeneration the common-mode sense saturated under
+  large differential swing, pulling the output common mode to 0.68 V.
+  Fix: longer units and cascodes with a low-voltage cascode reference (79 MOhm),
+  and 1 MOhm degeneration in the sense pairs.
+
+gm2 common-mode stability and offset
+  Cause: the long output sinks loaded the CMFB node (3 to 25 degrees of
+  margin), and channel-length mismatch in the CMFB mirror gave -20 to -36 mV of
+  common-mode error.
+  Fix: 3.6 pF to ground on each output, and l = 2 um for the CMFB mirror.
+
+Comparator latch
+  Cause: a NAND SR latch driven directly from the StrongARM outputs stuck at
+  one value even at 1 mV of input.
+  Fix: two inverters between each StrongARM output and the latch.
+
+Comparator decisions in simulation
+  Cause: at ngspice's default reltol, decisions at 10 uV came out at random.
+  Fix: block benches of the comparator use reltol = 1e-5. The loop benches keep
+  the default, because y moves by millivolts there.
+
+Delay chain
+-----------
+
+Falling-edge set flop
+  Cause: the kit has no falling-edge flop with a set input.
+  Fix: the Yosys script maps to positive-edge flops behind one clock inverter.
+
+Shared bs and q0 net
+  Cause: bs and q0 are one net in the RTL, which a SPICE port list cannot
+  carry.
+  Fix: a buffer between them.
+
+Bias and DAC
+------------
+
+Iref sink headroom
+  Cause: the plan had the NMOS regulation device sink iref from the DAC's PMOS
+  diode with Rref in its source. The PMOS diode leaves the iref node at only
+  0.70 V at slow_cold, below the 0.9 V across Rref.
+  Fix: Rref is driven from a PMOS pass device, and a half-size copy feeds a
+  degenerated NMOS sink that takes 6 uA from iref. It costs 3 uA.
+
+Iref across corners
+  Cause: the iref node moves from 0.70 V to 1.32 V across the corners, which
+  moved the sink by 0.55%.
+  Fix: self-cascode sink legs over resistor degeneration with their drains
+  held near 1.0 V (error -0.33% to 0%).
+
+Regulation loop phase margin
+  Cause: a 0.8 pF Miller capacitor gave 11 to 26 degrees.
+  Fix: 3.2 pF, which gives 67 to 78 degrees with the real loads.
+
+Start-up pull-up
+  Cause: the first pull-up (three lvt devices) gave up to 0.56 uA against
+  0.5 uA that the sense devices could sink, so it could hold the core away
+  from its operating point.
+  Fix: six long pfet_01v8 (about 120 nA) against two sense units.
+
+pfet_01v8 model check
+  Cause: pfet_01v8 at w = 0.42 um and l = 20 um has a negative Pclm at ss,
+  which is a fatal model-check error.
+  Fix: w = 0.6 um.
+
+Compensation tap output resistance
+  Cause: single weak-inversion units moved 0.14% to 0.47% for 50 mV at their
+  output.
+  Fix: one cascode a tap (about 0.005%).
+
+Loop transient time
+  Cause: the DAC array written as 446 repeated unit instances made one loop
+  transient take 676 s at tt.
+  Fix: each group of identical units in parallel is one instance with m and
+  mult both set to the unit count, which keeps the current and the mismatch of
+  that many units. The loop transient then takes about 206 s.
