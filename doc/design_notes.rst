@@ -157,3 +157,27 @@ Loop transient time
   Fix: each group of identical units in parallel is one instance with m and
   mult both set to the unit count, which keeps the current and the mismatch of
   that many units. The loop transient then takes about 206 s.
+
+Loop
+----
+
+Full-scale centring
+  Cause: the first loop runs at tt gave +0.492 at +50 mV and -0.531 at
+  -50 mV, so the negative row missed by 0.001. The static transfer of gm_input
+  with the DAC gives a full scale of 99.7 mV, so most of the error is dynamic.
+  Fix: a 0.53 kOhm trim in series with Rdeg (about 1.8% of Rdeg + 2/gm), which
+  gives +0.477 and -0.520 at tt.
+
+Bitstream mean scatter (open)
+  Cause: not found yet. At zero input the mean over 512 cycles is below 1e-4,
+  but at +-50 mV both means sit about 0.02 low (1024-cycle averages of +0.491
+  and -0.525 before the trim), and single 256-cycle windows scatter by up to
+  0.03 about that, more than the first integrator's state range allows. The
+  rows are met at every corner, with margins of 0.007 to 0.026.
+  Fix: none yet. The charge balance of the main DAC and gm_input over a run is
+  the next thing to look at.
+
+Run times
+  One loop transient of 324 cycles takes about 4.4 minutes of wall time at tt
+  on one thread (206 s of analysis), measured with ``signoff sim`` on the
+  loop_negative bench.
