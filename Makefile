@@ -2,21 +2,24 @@ SIGNOFF_CONFIG := signoff/sabrereadout.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build fit loop test pytest signoff pending clean
+.PHONY: all build deps fit loop test pytest signoff pending clean
 
 all: loop
 
 build: build/delay_chain.sp
 
-fit:
+fit: deps
 	$(PYTHON) design/fir_fit.py
 
 loop: build
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 
-test: build pytest signoff pending
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
 
-pytest:
+test: deps build pytest signoff pending
+
+pytest: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: build

@@ -169,13 +169,17 @@ Full-scale centring
   gives +0.477 and -0.520 at tt.
 
 Bitstream mean scatter (open)
-  Cause: not found yet. At zero input the mean over 512 cycles is below 1e-4,
-  but at +-50 mV both means sit about 0.02 low (1024-cycle averages of +0.491
-  and -0.525 before the trim), and single 256-cycle windows scatter by up to
-  0.03 about that, more than the first integrator's state range allows. The
-  rows are met at every corner, with margins of 0.007 to 0.026.
-  Fix: none yet. The charge balance of the main DAC and gm_input over a run is
-  the next thing to look at.
+  Cause: not found yet. At zero input the mean over 512 cycles is below 1e-4.
+  At +-50 mV, 1024-cycle runs before the trim gave +0.491 and -0.525, and
+  single 256-cycle windows of those runs scattered by up to 0.03 about that.
+  A 128-cycle run at +50 mV (tt) with the device currents saved shows no charge
+  error: each main DAC unit delivers 0.883 uA (source) or 0.886 uA (sink) when
+  on, as in the static test, the gm_input current equals its static value
+  (3.481 uA), and the residual is one bit of the window. The first
+  integrator's state bounds a window's error to about 0.016, so the larger
+  scatter of the long runs is still unexplained.
+  Fix: none yet. The rows are met at every corner, with margins of 0.007 to
+  0.026.
 
 Run times
   One loop transient of 324 cycles takes about 4.4 minutes of wall time at tt
