@@ -1,35 +1,16 @@
 first integrator input-referred noise with its dac, 10 Hz to 1 kHz (schematic .noise, an estimate)
 
-* supplies and references
+* supplies and reference
 Vdd VDD 0 {vdd}
 Vref vref_source 0 0.9
-Rref vref_source VREF 10k
-xbias VREF ib_gm ib_ota ib_gm2 iref vcm vcmvg VDD 0 bias
 
 * sensor, 1 kOhm each side, in antiphase for the signal gain
 Vinp inp_source 0 dc 0.9 ac 0.5
 Vinn inn_source 0 dc 0.9 ac 0.5 180
-Rinp inp_source INP 1k
-Rinn inn_source INN 1k
 
-* first integrator
-xgm INP INN vgp vgn vcmvg ib_gm VDD 0 gm_input
-xota vgp vgn x1p x1n vcm ib_ota VDD 0 ota1
-
-* dac held at the reset pattern q = 1, 0, 1, 0
-xsw VDD 0 VDD 0 0 VDD 0 VDD
-+ imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
-+ vgp vgn yp yn VDD 0 dac_switches
-xdac iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
-+ VDD 0 dac_array
-
-* next stages on x1
-xgm2 x1p x1n x2p x2n vcm ib_gm2 VDD 0 gm2
-xsum x1p x1n x2p x2n yp yn 0 summer
-
-* 2 MOhm across each C1 gives the integrator a dc operating point in this bench alone
-XRdcn vgp x1n 0 sky130_fd_pr__res_high_po w=1 l=6150
-XRdcp vgn x1p 0 sky130_fd_pr__res_high_po w=1 l=6150
+* 2 MOhm across each C1
+.param rdc_length=6150
+.include first_integrator.inc
 
 .control
 set num_threads=1
