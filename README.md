@@ -26,7 +26,7 @@ meet at a resistive summing node ahead of a StrongARM comparator. The delay
 chain is SystemVerilog mapped to sky130_fd_sc_hd cells. Its four flops drive
 the main taps into the virtual ground and a compensation DAC into the summing
 node. The taps come from a least-squares fit, so the loop gain in z equals that
-of the NRZ design (``design/fir_fit.py``).
+of the NRZ design (`design/fir_fit.py`).
 
 ## Results
 
