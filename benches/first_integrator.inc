@@ -1,5 +1,5 @@
 * first integrator with the real bias, the dac held at the reset pattern and its next stages,
-* shared by the noise, hd3, psrr and offset benches; each deck gives the sources and rdc_length
+* shared by the first-integrator benches; each deck gives the sources and the dc path across C1
 
 Rref vref_source VREF 10k
 xbias VREF ib_gm ib_ota ib_gm2 iref vcm vcmvg VDD 0 bias
@@ -22,7 +22,3 @@ xdac iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 
 * next stages on x1
 xgm2 x1p x1n x2p x2n vcm ib_gm2 VDD 0 gm2
 xsum x1p x1n x2p x2n yp yn 0 summer
-
-* a kit resistor across each C1 gives the integrator a dc operating point in these benches alone
-XRdcn vgp x1n 0 sky130_fd_pr__res_high_po w=1 l={rdc_length}
-XRdcp vgn x1p 0 sky130_fd_pr__res_high_po w=1 l={rdc_length}

@@ -8,9 +8,11 @@ Vref vref_source 0 0.9
 Vinp inp_source 0 dc 0.9 sin(0.9 25m 1k)
 Vinn inn_source 0 dc 0.9 sin(0.9 -25m 1k)
 
-* 150 kOhm across each C1
-.param rdc_length=461
 .include first_integrator.inc
+
+* 150 kOhm across each C1 gives the integrator a dc operating point in this bench alone
+XRdcn vgp x1n 0 sky130_fd_pr__res_high_po w=1 l=461
+XRdcp vgn x1p 0 sky130_fd_pr__res_high_po w=1 l=461
 
 .control
 set num_threads=1

@@ -1,31 +1,13 @@
 first integrator differential loop, phase margin
 
-* supplies and references
+* supplies and reference
 Vdd VDD 0 {vdd}
 Vref vref_source 0 0.9
-Rref vref_source VREF 10k
-xbias VREF ib_gm ib_ota ib_gm2 iref vcm vcmvg VDD 0 bias
 
-* sensor, 1 kOhm each side
+* sensor held at its common mode
 Vinp inp_source 0 0.9
 Vinn inn_source 0 0.9
-Rinp inp_source INP 1k
-Rinn inn_source INN 1k
-
-* first integrator
-xgm INP INN vgp vgn vcmvg ib_gm VDD 0 gm_input
-xota vgp vgn x1p x1n vcm ib_ota VDD 0 ota1
-
-* dac held at the reset pattern q = 1, 0, 1, 0
-xsw VDD 0 VDD 0 0 VDD 0 VDD
-+ imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
-+ vgp vgn yp yn VDD 0 dac_switches
-xdac iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
-+ VDD 0 dac_array
-
-* next stages on x1
-xgm2 x1p x1n x2p x2n vcm ib_gm2 VDD 0 gm2
-xsum x1p x1n x2p x2n yp yn 0 summer
+.include first_integrator.inc
 
 * loop cut at the virtual ground side of each C1
 * the cell's integrating capacitors are zeroed at run time and these bench copies take their values,

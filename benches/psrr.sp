@@ -8,9 +8,11 @@ Vref vref_source 0 0.9
 Vinp inp_source 0 dc 0.9 ac 0
 Vinn inn_source 0 dc 0.9 ac 0
 
-* 2 MOhm across each C1
-.param rdc_length=6150
 .include first_integrator.inc
+
+* 2 MOhm across each C1 gives the integrator a dc operating point in this bench alone
+XRdcn vgp x1n 0 sky130_fd_pr__res_high_po w=1 l=6150
+XRdcp vgn x1p 0 sky130_fd_pr__res_high_po w=1 l=6150
 
 .control
 set num_threads=1

@@ -7,7 +7,7 @@ cause and the fix.
 Loop coefficients
 -----------------
 
-NTF peak above the plan's bound
+NTF peak above the architecture's bound
   Cause: the NRZ coefficients k1 = 0.75 and k2 = 0.18 give a peak NTF gain of
   2.517, above the bound of 2.5 that was meant to select them.
   Fix: k2 = 0.175 (peak 2.487). The FIR fit then gives k1' = 1.0125 and
@@ -119,7 +119,7 @@ Bias and DAC
 ------------
 
 Iref sink headroom
-  Cause: the plan had the NMOS regulation device sink iref from the DAC's PMOS
+  Cause: the architecture had the NMOS regulation device sink iref from the DAC's PMOS
   diode with Rref in its source. The PMOS diode leaves the iref node at only
   0.70 V at slow_cold, below the 0.9 V across Rref.
   Fix: Rref is driven from a PMOS pass device, and a half-size copy feeds a

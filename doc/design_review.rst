@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed before circuit design by reading it against the
+The architecture was reviewed before circuit design by reading it against the
 specification and the kit's model files, with hand calculation and small
-behavioural loop models. A second reading of the plan added case S1. Each row
-gives the failing case, its severity, the fix taken into the plan, and the
-test or run that covers it now. Where the covering run is not built yet, the
+behavioural loop models. A second reading of the architecture added case S1.
+Each row gives the failing case, its severity, the fix taken into the
+architecture, and the test or run that covers it now. Where the covering run is not built yet, the
 row says so and the item stands in ``signoff/pending``.
 
 .. list-table::
