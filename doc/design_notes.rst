@@ -185,3 +185,36 @@ Run times
   One loop transient of 324 cycles takes about 4.4 minutes of wall time at tt
   on one thread (206 s of analysis), measured with ``signoff sim`` on the
   loop_negative bench.
+
+Crossing runs
+-------------
+
+These runs were made once with ``signoff sim`` outside CI, on the schematic.
+Every row held, so no case was added to the configuration.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Figure
+   * - fast_hot at 1.62 V (``--at vdd=1.62``), hd3
+     - -85.0 dBc
+   * - fast_hot at 1.62 V, noise
+     - 2.63 uV
+   * - fast_hot at 1.62 V, psrr, 20 samples
+     - 67.8 dB worst
+   * - fast_hot at 1.62 V, ota_loop
+     - 70.5 deg
+   * - fast_hot at 1.62 V, cm_loops
+     - 71.4 deg worst of three
+   * - fast_hot at 1.62 V, bias_loop
+     - 68.2 deg
+   * - fast_hot at 1.62 V, startup
+     - 3.1 us
+   * - fast_hot at 1.62 V, loop at +50 mV
+     - mean 0.500, x1 peak 0.59 V a side
+   * - slow_cold, hd3 bench with a 0.8 V input common mode and 60 mV peak a side (120% of full scale)
+     - -83.9 dBc, x1 0.62 V a side across the bench's 150 kOhm
+
+Passive corners against transistor corners (for example ss transistors with
+low resistors and capacitors) were not run.
