@@ -4,7 +4,7 @@ sabrereadout loop, +50 mV dc input
 
 * 4 reset cycles, 64 settling cycles, 256 measured cycles
 .tran 2n {324*period+0.4u} 0 20n
-.save v(BS) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
+.save v(BS) v(xdut.q1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 .meas tran bs_average avg v(BS) from={68*period} to={324*period}
 .meas tran x1_max max par('v(xdut.x1p)-v(xdut.x1n)') from={68*period} to={324*period}
@@ -14,6 +14,11 @@ sabrereadout loop, +50 mV dc input
 .meas tran mean param='2*bs_average/vdd-1'
 .meas tran x1_peak_v param='max(abs(x1_max),abs(x1_min))/2'
 .meas tran x2_peak_v param='max(abs(x2_max),abs(x2_min))/2'
+
+* q1 one period later must carry the same 255 bits as BS, so a slip in the chain shows here
+.meas tran bs_chain avg v(BS) from={68*period} to={323*period}
+.meas tran q1_chain avg v(xdut.q1) from={69*period} to={324*period}
+.meas tran chain_slip_bits param='255*(q1_chain-bs_chain)/vdd'
 
 .control
 set num_threads=1

@@ -7,8 +7,7 @@ XMinn vgp INN srcn srcn sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=20 ad=145 as=1
 
 * degeneration between the sources, 25 kOhm
 XRdeg1 srcp deg1 VSS sky130_fd_pr__res_high_po w=2 l=50 $ matched 8.3 kOhm unit
-XRdeg2 deg1 deg_trim VSS sky130_fd_pr__res_high_po w=2 l=50 $ matched unit
-XRdeg_trim deg_trim deg2 VSS sky130_fd_pr__res_high_po w=2 l=2 $ 0.53 kOhm centres the loop's full scale at tt, see the design notes
+XRdeg2 deg1 deg2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ matched unit
 XRdeg3 deg2 srcn VSS sky130_fd_pr__res_high_po w=2 l=50 $ matched unit
 
 * tail sinks, 25 uA a side

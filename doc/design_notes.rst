@@ -115,6 +115,20 @@ Shared bs and q0 net
   carry.
   Fix: a buffer between them.
 
+Hold race in the chain
+  Cause: the first netlist had a set flop (dfstp) for the stages that reset to
+  1 and reset flops (dfrtp) for the others, with each q wired straight to the
+  next D. In loop runs at -50 mV the set flop's output reached the next reset
+  flop within its hold window in 3 of 128 cycles, so q1 took the new bit and
+  the chain dropped one. The DAC then carried different bits on tap 0 than on
+  taps 1 to 3 (0.242 against 0.258 ones at -50 mV, from the saved device
+  currents), which biased the bitstream mean. The loop benches gave no sign of
+  it beyond that bias.
+  Fix: the Yosys script legalises to reset flops only, so the stages that
+  reset to 1 store the inverse. Every stage is then the same cell with an
+  inverter in its D path. The loop benches print ``chain_slip_bits``, the
+  number of bits by which q1, one period later, differs from BS.
+
 Bias and DAC
 ------------
 
@@ -161,30 +175,24 @@ Loop transient time
 Loop
 ----
 
-Full-scale centring
+Bitstream mean bias
   Cause: the first loop runs at tt gave +0.492 at +50 mV and -0.531 at
-  -50 mV, so the negative row missed by 0.001. The static transfer of gm_input
-  with the DAC gives a full scale of 99.7 mV, so most of the error is dynamic.
-  Fix: a 0.53 kOhm trim in series with Rdeg (about 1.8% of Rdeg + 2/gm), which
-  gives +0.477 and -0.520 at tt.
-
-Bitstream mean scatter (open)
-  Cause: not found yet. At zero input the mean over 512 cycles is below 1e-4.
-  At +-50 mV, 1024-cycle runs before the trim gave +0.491 and -0.525, and
-  single 256-cycle windows of those runs scattered by up to 0.03 about that.
-  A 128-cycle run at +50 mV (tt) with the device currents saved shows no charge
-  error: each main DAC unit delivers 0.883 uA (source) or 0.886 uA (sink) when
-  on, as in the static test, the gm_input current equals its static value
-  (3.481 uA), and the residual is one bit of the window. The first
-  integrator's state bounds a window's error to about 0.016, so the larger
-  scatter of the long runs is still unexplained.
-  Fix: none yet. The rows are met at every corner, with margins of 0.007 to
-  0.026.
+  -50 mV, so the negative row missed by 0.001, although the static transfer of
+  gm_input with the DAC gives a full scale of 99.7 mV and the mean at zero
+  input was below 1e-4. 1024-cycle runs gave +0.491 and -0.525. A 0.53 kOhm
+  trim in series with Rdeg was tried first and moved the means to +0.477 and
+  -0.520. Saving the device currents of the DAC switches then showed that
+  tap 0 and taps 1 to 3 carried different bits, which led to the hold race of
+  the delay chain (see the delay chain notes).
+  Fix: the chain was mended and the trim taken out again. The means are then
+  +0.508 and -0.500 at tt, and +0.500 at slow_cold and fast_hot.
 
 Run times
   One loop transient of 324 cycles takes about 4.4 minutes of wall time at tt
   on one thread (206 s of analysis), measured with ``signoff sim`` on the
-  loop_negative bench.
+  loop_negative bench. A whole ``bash .ci/run`` in a clean clone with an
+  empty HOME took 6.0 minutes of wall time on 8 cores (28 minutes of CPU), of
+  which the spec check took 340 s.
 
 Crossing runs
 -------------

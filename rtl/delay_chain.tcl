@@ -8,8 +8,10 @@ read_liberty -lib $liberty
 read_slang rtl/delay_chain.sv
 synth -top delay_chain -flatten
 
-# positive-edge flops behind one clock inverter, because the kit has no negative-edge set flop
-dfflegalize -cell {$_DFF_PN0_} 01 -cell {$_DFF_PN1_} 01
+# positive-edge reset flops behind one clock inverter, because the kit has no negative-edge set flop.
+# the stages that reset to 1 store the inverse, so every stage is the same cell and each d path
+# holds an inverter; a set flop feeding a reset flop raced its hold time in the loop runs
+dfflegalize -cell {$_DFF_PN0_} 01
 opt_merge
 dfflibmap -liberty $liberty
 abc -liberty $liberty
@@ -20,9 +22,9 @@ insbuf -buf sky130_fd_sc_hd__buf_2 A X
 
 # drive 2 for the dac switch gates on every q and qb
 chtype -map sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dfrtp_2
-chtype -map sky130_fd_sc_hd__dfstp_1 sky130_fd_sc_hd__dfstp_2
 chtype -map sky130_fd_sc_hd__clkinv_1 sky130_fd_sc_hd__inv_2
 chtype -map sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+chtype -map sky130_fd_sc_hd__buf_1 sky130_fd_sc_hd__buf_2
 
 check -assert
 stat -liberty $liberty
