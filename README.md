@@ -38,12 +38,12 @@ row names. The model rows are not built yet.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| bitstream mean at +50 mV | 0.47 to 0.53 | 0.477 (0.492, 0.496 at slow_cold, fast_hot) | tt | schematic | met |
-| bitstream mean at -50 mV | -0.53 to -0.47 | -0.520 | tt | schematic | met |
-| input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 3.5 uV | 2.68 uV | fast_hot | schematic | met |
-| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -84.8 dBc | slow_cold | schematic | met |
-| PSRR at 1 kHz, 20 mismatch samples a corner | at least 60 dB | 67.1 dB | slow_cold, sample 7 | schematic | met |
-| offset sigma, 30 mismatch samples | at most 2.5 mV | 1.42 mV | tt | schematic | met |
+| bitstream mean at +50 mV | 0.47 to 0.53 | 0.508 (0.500 at slow_cold and fast_hot) | tt | schematic | met |
+| bitstream mean at -50 mV | -0.53 to -0.47 | -0.500 | tt | schematic | met |
+| input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 3.5 uV | 2.64 uV | fast_hot | schematic | met |
+| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -84.1 dBc | slow_cold | schematic | met |
+| PSRR at 1 kHz, 20 mismatch samples a corner | at least 60 dB | 66.6 dB | slow_cold, sample 7 | schematic | met |
+| offset sigma, 30 mismatch samples | at most 2.5 mV | 1.62 mV | tt | schematic | met |
 | total power | at most 250 uW | 252.8 uW | tt | schematic | missed |
 | phase margin, first integrator | at least 60 deg | 69.5 deg | fast_hot | schematic | met |
 | phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 69.9 deg | fast_hot | schematic | met |
@@ -52,8 +52,8 @@ row names. The model rows are not built yet.
 | SNDR, -6 dBFS, 1 ns rms jitter | at least 75 dB | | | model | not built |
 | model against transistors | at most 0.02 | | | model | not built |
 
-The loop benches also print the peak x1 swing. It is 0.30 V a side at tt and
-0.63 V a side at fast_hot, where the fit script's behavioural loop predicts
+The loop benches also print the peak x1 swing. It is 0.28 V a side at tt and
+0.71 V a side at fast_hot, where the fit script's behavioural loop predicts
 the large swing of fast R x C.
 
 The full list of rows that are not met yet, and of parts not built yet, is
