@@ -197,8 +197,9 @@ Run times
 Crossing runs
 -------------
 
-These runs were made once with ``signoff sim`` outside CI, on the schematic.
-Every row held, so no case was added to the configuration.
+These runs were made once with ``signoff sim`` outside CI, on the schematic,
+with the netlists of the last CI run. Every row held at fast and hot with a
+1.62 V supply, so no case was added to the configuration.
 
 .. list-table::
    :header-rows: 1
@@ -206,11 +207,11 @@ Every row held, so no case was added to the configuration.
    * - Run
      - Figure
    * - fast_hot at 1.62 V (``--at vdd=1.62``), hd3
-     - -85.0 dBc
+     - -84.8 dBc
    * - fast_hot at 1.62 V, noise
-     - 2.63 uV
+     - 2.58 uV
    * - fast_hot at 1.62 V, psrr, 20 samples
-     - 67.8 dB worst
+     - 64.9 dB worst
    * - fast_hot at 1.62 V, ota_loop
      - 70.5 deg
    * - fast_hot at 1.62 V, cm_loops
@@ -222,7 +223,11 @@ Every row held, so no case was added to the configuration.
    * - fast_hot at 1.62 V, loop at +50 mV
      - mean 0.500, x1 peak 0.59 V a side
    * - slow_cold, hd3 bench with a 0.8 V input common mode and 60 mV peak a side (120% of full scale)
-     - -83.9 dBc, x1 0.62 V a side across the bench's 150 kOhm
+     - -77.7 dBc, x1 0.63 V a side across the bench's 150 kOhm, at least 0.144 V across each tail sink
 
-Passive corners against transistor corners (for example ss transistors with
-low resistors and capacitors) were not run.
+The last case lies outside the HD3 row, which is set at -6 dBFS, so it is a
+record of the stage at 0.8 V and 120% rather than a miss. The tail sinks keep
+at least 0.144 V across them there, above the 0.1 V that their sizing puts at
+the edge of saturation. Passive corners against
+transistor corners (for example ss transistors with low resistors and
+capacitors) were not run.

@@ -61,7 +61,7 @@ row says so and the item stands in ``signoff/pending``.
      - With the bulks at VSS the tail sink nears triode at slow_cold, and a 0.8 V common mode with a 120% input pushes it there.
      - moderate
      - The pair sits in its own p-well with each bulk tied to its source, and It x Rs = 0.2 V.
-     - row ``hd3`` at slow_cold; the 0.8 V common-mode case with a 120% input, run once at slow_cold outside CI (design notes, crossing runs)
+     - row ``hd3`` at slow_cold; the 0.8 V common-mode case with a 120% input, run once at slow_cold outside CI (design notes, crossing runs), where each tail sink keeps at least 0.144 V
    * - S1
      - The start-up row watched only the DAC reference. A constant-gm core left at zero current, or settling late, starves the Gm tails while the regulation loop still sets Iref, so the row passes with a dead modulator.
      - serious
