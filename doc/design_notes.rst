@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each note records a design failure met while building the circuit, with its
-cause and the fix.
+cause and the fix. The figures come from schematic simulations, either the
+project's benches run with ``signoff sim`` or scratch decks of one block, at
+tt unless a corner is named. The figures of the loop coefficients come from the
+behavioural model in ``design/fir_fit.py``.
 
 Loop coefficients
 -----------------

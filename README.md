@@ -52,7 +52,7 @@ row names. The model rows are not built yet.
 | SNDR, -6 dBFS, 1 ns rms jitter | at least 75 dB | | | model | not built |
 | model against transistors | at most 0.02 | | | model | not built |
 
-The loop benches also print the peak x1 swing. It is 0.28 V a side at tt and
+The loop benches of the same run also print the peak x1 swing. It is 0.28 V a side at tt and
 0.71 V a side at fast_hot, where the fit script's behavioural loop predicts
 the large swing of fast R x C.
 
