@@ -203,8 +203,8 @@ Run times
   One loop transient of 324 cycles takes about 4.4 minutes of wall time at tt
   on one thread (206 s of analysis), measured with ``signoff sim`` on the
   loop_negative bench. A whole ``bash .ci/run`` in a clean clone with an
-  empty HOME took 4.7 minutes of wall time on 8 cores (22 minutes of CPU), of
-  which the spec check took 261 s.
+  empty HOME took 6.3 minutes of wall time on 8 cores (29 minutes of CPU), of
+  which the spec check took 350 s.
 
 Crossing runs
 -------------

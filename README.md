@@ -38,22 +38,22 @@ row names. The model rows are not built yet.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| bitstream mean at +50 mV | 0.47 to 0.53 | 0.508 (0.500 at slow_cold and fast_hot) | tt | schematic | met |
+| bitstream mean at +50 mV | 0.47 to 0.53 | 0.508 (0.500 at tt and fast_hot) | slow_cold | schematic | met |
 | bitstream mean at -50 mV | -0.53 to -0.47 | -0.500 | tt | schematic | met |
 | input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 3.5 uV | 2.64 uV | fast_hot | schematic | met |
-| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -84.1 dBc | slow_cold | schematic | met |
+| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -82.7 dBc | fast_hot | schematic | met |
 | PSRR at 1 kHz, 20 mismatch samples a corner | at least 60 dB | 66.6 dB | slow_cold, sample 7 | schematic | met |
 | offset sigma, 30 mismatch samples | at most 2.5 mV | 1.62 mV | tt | schematic | met |
-| total power | at most 250 uW | 252.8 uW | tt | schematic | missed |
-| phase margin, first integrator | at least 60 deg | 69.5 deg | fast_hot | schematic | met |
-| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 69.9 deg | fast_hot | schematic | met |
+| total power | at most 250 uW | 244.8 uW | tt | schematic | met |
+| phase margin, first integrator | at least 60 deg | 69.1 deg | fast_hot | schematic | met |
+| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 69.5 deg | fast_hot | schematic | met |
 | phase margin, bias regulation loop | at least 45 deg | 67.5 deg | fast_hot | schematic | met |
-| start-up time after a 10 us ramp | at most 50 us | 8.5 us | slow_cold | schematic | met |
+| start-up time after a 10 us ramp | at most 50 us | 8.4 us | slow_cold | schematic | met |
 | SNDR, -6 dBFS, 1 ns rms jitter | at least 75 dB | | | model | not built |
 | model against transistors | at most 0.02 | | | model | not built |
 
 The loop benches of the same run also print the peak x1 swing. It is 0.28 V a side at tt and
-0.71 V a side at fast_hot, where the fit script's behavioural loop predicts
+0.66 V a side at fast_hot, where the fit script's behavioural loop predicts
 the large swing of fast R x C.
 
 The full list of rows that are not met yet, and of parts not built yet, is
