@@ -219,23 +219,23 @@ with the netlists of the last CI run. Every row held at fast and hot with a
    * - Run
      - Figure
    * - fast_hot at 1.62 V (``--at vdd=1.62``), hd3
-     - -84.8 dBc
+     - -82.5 dBc
    * - fast_hot at 1.62 V, noise
      - 2.58 uV
    * - fast_hot at 1.62 V, psrr, 20 samples
-     - 64.9 dB worst
+     - 64.8 dB worst
    * - fast_hot at 1.62 V, ota_loop
-     - 70.5 deg
+     - 69.2 deg
    * - fast_hot at 1.62 V, cm_loops
-     - 71.4 deg worst of three
+     - 69.2 deg worst of three
    * - fast_hot at 1.62 V, bias_loop
      - 68.2 deg
    * - fast_hot at 1.62 V, startup
      - 3.1 us
    * - fast_hot at 1.62 V, loop at +50 mV
-     - mean 0.500, x1 peak 0.59 V a side
+     - mean 0.500, x1 peak 0.49 V a side
    * - slow_cold, hd3 bench with a 0.8 V input common mode and 60 mV peak a side (120% of full scale)
-     - -77.7 dBc, x1 0.63 V a side across the bench's 150 kOhm, at least 0.144 V across each tail sink
+     - -77.0 dBc, x1 0.63 V a side across the bench's 150 kOhm, at least 0.144 V across each tail sink
 
 The last case lies outside the HD3 row, which is set at -6 dBFS, so it is a
 record of the stage at 0.8 V and 120% rather than a miss. The tail sinks keep
