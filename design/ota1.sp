@@ -16,7 +16,7 @@ XMloadb fb pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16
 * output stage, fa drives x1p so that C1 from vgn closes the loop
 XMoutp x1p fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ w/l of 20 reaches 1.3 V at 1.62 V and leaves the loads 0.4 V at fast_hot
 XMoutn x1n fb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ matches XMoutp
-XMsinkp x1p ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 uA, four times the reference, above the 6 uA that C1 and the loads draw at fast_hot
+XMsinkp x1p ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 8 uA, four times the reference, above the 6 uA that C1 and the loads need at fast_hot by hand estimate
 XMsinkn x1n ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMsinkp
 
 * miller compensation

@@ -74,7 +74,8 @@ Total power
   (gm_input 54 uA with its 25 uA tails, gm2 20 uA, bias 20 uA, DAC 11 uA and
   ota1 31.5 uA), for 252.8 uW at tt against 250 uW.
   Fix: ota1's output sinks go from 10 uA to 8 uA, still above the 6 uA that C1
-  and the loads draw at fast_hot. Total power is then 244.8 uW at tt. HD3 at
+  and the loads need at fast_hot by hand estimate (input and DAC current into
+  one virtual ground plus the summer and sense loads). Total power is then 244.8 uW at tt. HD3 at
   fast_hot moves from -85.3 to -82.7 dBc and the first integrator's phase
   margin there from 69.5 to 69.1 degrees.
 
