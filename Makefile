@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 all: loop
 
-build: build/delay_chain.sp
+build: build/delay_chain.sp layout
 
 fit: deps
 	$(PYTHON) design/fir_fit.py
@@ -25,6 +25,8 @@ pytest: deps
 signoff: build
 	signoff run $(SIGNOFF_CONFIG) | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	signoff run signoff/dac_array.toml | tee build/signoff_dac_array.log
+	@tail -n 1 build/signoff_dac_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -39,3 +41,18 @@ build/delay_chain.sp: rtl/delay_chain.sv rtl/delay_chain.tcl rtl/spice_netlist.p
 
 clean:
 	rm -rf build
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: layout layout-png
+
+# magic falls back to its prompt on a script error, so stdin is closed and the
+# missing GDS fails the target
+layout:
+	mkdir -p build
+	rm -f build/dac_array.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dac_array.tcl < /dev/null > build/dac_array.magic.log 2>&1
+	test -s build/dac_array.gds
+
+layout-png: layout
+	klayout -zz -r layout/png.py

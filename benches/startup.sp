@@ -35,7 +35,7 @@ xsum x1p x1n x2p x2n yp yn 0 summer
 XRdcp vgp x1n 0 sky130_fd_pr__res_high_po w=1 l=6150
 XRdcn vgn x1p 0 sky130_fd_pr__res_high_po w=1 l=6150
 
-* copy of Rref, 18 units across the reference voltage, gives VREF/Rref at this corner
+* copy of Rref, 17.5 units across the reference voltage, gives VREF/Rref at this corner
 Vcopy copy_top 0 {vref_value}
 XRcopy1 copy_top copy1 0 sky130_fd_pr__res_high_po w=2 l=50
 XRcopy2 copy1 copy2 0 sky130_fd_pr__res_high_po w=2 l=50
@@ -54,7 +54,8 @@ XRcopy14 copy13 copy14 0 sky130_fd_pr__res_high_po w=2 l=50
 XRcopy15 copy14 copy15 0 sky130_fd_pr__res_high_po w=2 l=50
 XRcopy16 copy15 copy16 0 sky130_fd_pr__res_high_po w=2 l=50
 XRcopy17 copy16 copy17 0 sky130_fd_pr__res_high_po w=2 l=50
-XRcopy18 copy17 0 0 sky130_fd_pr__res_high_po w=2 l=50
+XRcopy18a copy17 0 0 sky130_fd_pr__res_high_po w=2 l=50
+XRcopy18b copy17 0 0 sky130_fd_pr__res_high_po w=2 l=50
 
 .save i(Viref) i(Vcopy) v(xgm.tail_p)
 

@@ -80,10 +80,10 @@ XCcomp ao vcmvg sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * 3 uA a unit, the copy below matches it with its drain held near the same 1.0 V
 XMpass1 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 XMpass2 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* two units above Rref put vcmvg at 20/18 of VREF
+* two units above Rref put vcmvg at 19.5/17.5 of VREF
 XRtop1 vcmvg top1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRtop2 top1 vcm VSS sky130_fd_pr__res_high_po w=2 l=50
-* Rref, 18 units
+* Rref, 17 units and a parallel pair, so that Iref is exactly seven dac units
 XRref1 vcm ref1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRref2 ref1 ref2 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRref3 ref2 ref3 VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -101,7 +101,8 @@ XRref14 ref13 ref14 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRref15 ref14 ref15 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRref16 ref15 ref16 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRref17 ref16 ref17 VSS sky130_fd_pr__res_high_po w=2 l=50
-XRref18 ref17 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref18a ref17 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
+XRref18b ref17 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
 
 * iref sink
 * half of the pass device, 3 uA

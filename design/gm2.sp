@@ -10,10 +10,10 @@ XRbn ib_gm2 vbn VSS sky130_fd_pr__res_high_po w=0.35 l=200 $ 200 kOhm, 0.2 V at 
 XMNR vbn vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit, 1 uA
 
 * input pair
-XM1 f1 x1p s1 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ lvt keeps the tails saturated with x1 0.4 V low
-XM2 f2 x1n s2 VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches XM1
+XM1 f1 x1p s1 VSS sky130_fd_pr__nfet_05v0_nvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ native so that the tails keep 0.25 V with x1 at 0.55 V at slow_cold, l of 10 for drain resistance
+XM2 f2 x1n s2 VSS sky130_fd_pr__nfet_05v0_nvt w=30 l=10 ad=8.7 as=8.7 pd=60.58 ps=60.58 $ matches XM1
 
-* tails, 5 uA a side against the 4 uA signal at 0.4 V
+* tails, 5 uA a side against 2.2 uA of signal at 0.35 V a side
 XMT1_1 s1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XMT1_2 s1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 XMT1_3 s1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
@@ -26,7 +26,7 @@ XMT2_4 s2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XMT2_5 s2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 
 * degeneration
-* body effect scales the resistor by about 1.2, so 8 units of 8.32 kOhm with 2/gm give 1/Gm2 near 100 kOhm
+* 29 units of 8.32 kOhm, which the body effect and 2/gm bring to 1/Gm2 near 306 kOhm
 XRd1 s1 d1 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd2 d1 d2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd3 d2 d3 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
@@ -34,7 +34,28 @@ XRd4 d3 d4 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd5 d4 d5 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd6 d5 d6 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd7 d6 d7 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
-XRd8 d7 s2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd8 d7 d8 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd9 d8 d9 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd10 d9 d10 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd11 d10 d11 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd12 d11 d12 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd13 d12 d13 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd14 d13 d14 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd15 d14 d15 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd16 d15 d16 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd17 d16 d17 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd18 d17 d18 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd19 d18 d19 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd20 d19 d20 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd21 d20 d21 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd22 d21 d22 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd23 d22 d23 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd24 d23 d24 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd25 d24 d25 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd26 d25 d26 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd27 d26 d27 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd28 d27 d28 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd29 d28 s2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 
 * pmos bias
 * low-voltage cascode branch, so XMPD sees the 0.2 V drain room of the fold sources
@@ -106,8 +127,8 @@ XMPF vcmfb ps VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.5
 XMNFC vcmfb ib_gm2 nf VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ same density as the output cascodes, so XMNF sees the sinks' drain voltage
 XMNF nf vcmfb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ long nmos unit, a fifth of each output sink
 
-* integrating capacitor, 63 plates of 30 x 30 um
-XC2 x2p x2n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=63 $ 114.5 pF, Gm2 Ts/C2 = 0.175 with the measured Gm2
+* integrating capacitor, 41 plates of 30 x 30 um
+XC2 x2p x2n sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=41 $ 74.5 pF, 76.4 pF differential with the common-mode capacitors, sized with Gm2 by the loop fit
 
 * common-mode compensation
 XCcp x2p VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pF sets the common-mode loop's dominant pole

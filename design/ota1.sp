@@ -26,8 +26,8 @@ XRzp fa ccp VSS sky130_fd_pr__res_high_po w=1 l=85 $ 28 kOhm puts the zero near 
 XRzn fb ccn VSS sky130_fd_pr__res_high_po w=1 l=85 $ matches XRzp
 
 * integrating capacitors
-XC1n vgp x1n sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ 30 pF for the swing at fast_hot
-XC1p vgn x1p sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ matches XC1n
+XC1n vgp x1n sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ 60 pF keeps x1 within 0.3 V a side at the lowest R x C
+XC1p vgn x1p sky130_fd_pr__cap_mim_m3_1 w=173 l=173 $ matches XC1n
 
 * output common mode sense
 XRcmp x1p cms VSS sky130_fd_pr__res_high_po w=1 l=6153 $ 2 MOhm, light enough to keep 70 dB of gain at 0.4 V swing

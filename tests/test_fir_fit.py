@@ -109,11 +109,57 @@ def test_full_scale_current(printed):
 
 def test_compensation_currents_round_trip(printed):
     period, c1 = 1 / 512e3, value(printed, "c1") * 1e-12
+    ra, rb = value(printed, "ra") * 1e6, value(printed, "rb") * 1e6
     a1 = 2 * value(printed, "i_fs") * 1e-6 * period / c1
-    source = 0.75e6
+    source = ra * rb / (ra + rb)
     for i in range(4):
-        expected = a1 * 0.5 / value(printed, "fir k1") * value(printed, f"fir c{i}") / (2 * source)
+        expected = a1 * rb / (ra + rb) / value(printed, "fir k1") * value(printed, f"fir c{i}") / (2 * source)
         assert value(printed, f"comp tap {i}") * 1e-9 == pytest.approx(expected, rel=2e-3)
+
+
+def test_array_ratio_within_half_percent(printed):
+    match = re.search(r"(?m)^main full scale over iref = (\S+) \(array (\S+),", printed)
+    assert match
+    assert float(match[2]) == pytest.approx(float(match[1]), rel=5e-3)
+
+
+def test_built_taps_known_unit(result):
+    parts = result["parts"]
+    exact = fir_fit.replace(parts, comp_a=[3e-9, 6e-9, 4e-9, 1e-9])
+    built, unit = fir_fit.built_taps(exact, [3, 6, 4, 1])
+    assert unit == pytest.approx(1e-9, rel=1e-12)
+    assert built.comp_a == pytest.approx([3e-9, 6e-9, 4e-9, 1e-9], rel=1e-12)
+
+
+def test_built_taps_need_one_count_a_tap(result):
+    with pytest.raises(fir_fit.DesignError, match="unit_counts"):
+        fir_fit.built_taps(result["parts"], [4, 8, 5])
+
+
+# R and C scaled apart
+
+@pytest.mark.parametrize("r, c", [(1.2, 0.8), (0.8, 1.2), (0.833, 0.884), (1.169, 1.122)])
+def test_scaled_steps_go_as_one_over_rc(result, r, c):
+    nominal = result["parts"]
+    scaled = nominal.scaled(r, c)
+    assert fir_fit.dac_step(scaled, 0.5) == pytest.approx(fir_fit.dac_step(nominal, 0.5) / (r * c), rel=1e-9)
+    assert scaled.g2 == pytest.approx(nominal.g2 / (r * c), rel=1e-12)
+    leak = lambda parts: 1 / ((parts.ra_ohm + parts.rb_ohm) * parts.c2_f)
+    assert leak(scaled) == pytest.approx(leak(nominal) / (r * c), rel=1e-12)
+
+
+def test_compensation_voltage_does_not_scale(result):
+    nominal = result["parts"]
+    scaled = nominal.scaled(1.2, 0.8)
+    for before, after in zip(nominal.comp_a, scaled.comp_a):
+        assert after * scaled.y_source_ohm == pytest.approx(before * nominal.y_source_ohm, rel=1e-12)
+
+
+def test_cases_take_the_kit_values(result):
+    found = {case["name"]: case["r"] * case["c"] for case in result["cases"]}
+    assert found["tt"] == pytest.approx(1.0)
+    assert found["lowest_rc"] == pytest.approx(0.737, abs=1e-3)
+    assert found["highest_rc"] == pytest.approx(1.312, abs=1e-3)
 
 
 # loop behaviour over R x C
@@ -123,20 +169,35 @@ def test_ntf_peak_within_limit(result, design):
     assert result["ntf_peak"] > 1.5
 
 
-SWING_MISS = pytest.mark.xfail(reason="listed miss: at R x C of 0.78 the behavioural loop swings x1 to about 0.9 V a side", strict=True)
+CASE_NAMES = ["tt", "fast_hot", "lowest_rc", "slow_cold", "highest_rc"]
 
 
-@pytest.mark.parametrize("spread", [pytest.param(0.78, marks=SWING_MISS), 1.0, 1.23])
-def test_integrator_swing(result, design, spread):
+def case(result, name):
+    return next(row for row in result["cases"] if row["name"] == name)
+
+
+@pytest.mark.parametrize("name", CASE_NAMES)
+def test_integrator_swing(result, design, name):
     limit = design["checks"]["swing_max_v"]
-    found = {round(s, 2): (x1, x2) for s, _, x1, x2 in result["spreads"]}
-    x1, x2 = found[spread]
-    assert x1 <= limit and x2 <= limit
+    row = case(result, name)
+    for peaks in (row, row["positive"], row["negative"]):
+        assert peaks["x1"] <= limit and peaks["x2"] <= limit
+
+
+@pytest.mark.parametrize("name", CASE_NAMES)
+def test_dc_means(result, name):
+    row = case(result, name)
+    assert row["positive"]["mean"] == pytest.approx(0.5, abs=0.01)
+    assert row["negative"]["mean"] == pytest.approx(-0.5, abs=0.01)
 
 
 def test_sqnr_nominal(result):
-    nominal = [sqnr for spread, sqnr, _, _ in result["spreads"] if spread == 1.0][0]
-    assert nominal > 85
+    assert case(result, "tt")["sqnr"] > 85
+
+
+@pytest.mark.parametrize("name", CASE_NAMES)
+def test_sqnr_every_case(result, name):
+    assert case(result, name)["sqnr"] > 82
 
 
 # sqnr measurement
@@ -152,6 +213,7 @@ def test_sqnr_of_known_signal():
     assert measured == pytest.approx(expected, abs=1.5)
     assert fir_fit.sqnr(tone + 2 * noise, cycles, clock, [10, 1000]) == pytest.approx(measured - 6.02, abs=0.01)
     assert fir_fit.sqnr(2 * tone + noise, cycles, clock, [10, 1000]) == pytest.approx(measured + 6.02, abs=0.01)
+    assert fir_fit.sqnr([tone + noise, tone + noise], cycles, clock, [10, 1000]) == pytest.approx(measured, abs=1e-9)
 
 
 # bad inputs
@@ -169,6 +231,11 @@ def test_garbled_file_fails():
 def test_missing_key_fails():
     with pytest.raises(fir_fit.DesignError, match=r"\[front_end\] c1_f is missing"):
         fir_fit.load(CASES / "loop_no_c1.toml")
+
+
+def test_missing_cases_fail():
+    with pytest.raises(fir_fit.DesignError, match=r"no \[\[case\]\]"):
+        fir_fit.load(CASES / "loop_no_cases.toml")
 
 
 def test_text_value_fails():

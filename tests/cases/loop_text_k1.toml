@@ -21,11 +21,50 @@ c2_f = 110e-12
 [summer]
 ra_ohm = 1.5e6
 rb_ohm = 1.5e6
-node_f = 150e-15
+node_f = 123e-15
+
+[bias]
+vref_v = 0.9
+rref_units = 17.5
+main_units_per_tap = 1
+reference_units = 7
+
+[compensation]
+unit_counts = [4, 8, 5, 2]
 
 [checks]
-rc_spread = [0.78, 1.0, 1.23]
-swing_max_v = 0.4
+swing_max_v = 0.35
 tone_dbfs = -6
 tone_hz = 250
+dc_v = 0.05
 samples = 65536
+
+
+[kit]
+res_ohm = 8317
+cap_f = 1.818e-12
+
+[[case]]
+name = "tt"
+res_ohm = 8317
+cap_f = 1.818e-12
+
+[[case]]
+name = "fast_hot"
+res_ohm = 7366
+cap_f = 1.608e-12
+
+[[case]]
+name = "lowest_rc"
+res_ohm = 6932
+cap_f = 1.608e-12
+
+[[case]]
+name = "slow_cold"
+res_ohm = 9152
+cap_f = 2.040e-12
+
+[[case]]
+name = "highest_rc"
+res_ohm = 9725
+cap_f = 2.040e-12

@@ -1,0 +1,523 @@
+set pfet sky130_fd_pr__pfet_01v8_lvt
+set nfet sky130_fd_pr__nfet_01v8
+set gap 1.0
+
+proc um {v} {
+    return [format %.3fum [expr {round($v * 200) / 200.0}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+# cuts are painted last so that no later wire covers one
+set cuts {}
+proc via {level x y} {
+    global cuts
+    set pad [dict get {1 0.18 2 0.19 3 0.25} $level]
+    set layers [dict get {1 {m1 m2} 2 {m2 m3} 3 {m3 m4}} $level]
+    foreach layer $layers {
+        rect $layer [expr {$x - $pad}] [expr {$y - $pad}] [expr {$x + $pad}] [expr {$y + $pad}]
+    }
+    lappend cuts $level $x $y
+}
+
+proc stack {top x y} {
+    for {set level 1} {$level <= $top} {incr level} {
+        via $level $x $y
+    }
+}
+
+proc paint_cuts {} {
+    global cuts
+    foreach {level x y} $cuts {
+        set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+        rect via$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    }
+}
+
+# device cells
+proc device {name type gate params} {
+    global cells
+    load dac_array_$name -silent
+    box values 0 0 0 0
+    sky130::${type}_draw [dict merge [sky130::${type}_defaults] {guard 0 botc 0} $params]
+    box values -100000 -100000 100000 100000
+    select area $gate
+    set area [select bbox]
+    select clear
+    dict set cells $name [dict create \
+        cx [expr {([lindex $area 0] + [lindex $area 2]) / 400.0}] \
+        cy [expr {([lindex $area 1] + [lindex $area 3]) / 400.0}] \
+        w [dict get $params w] l [dict get $params l] \
+        gtp [expr {$gate eq "nfet" ? 0.275 : 0.32}]]
+}
+
+device pa $pfet pfetlvt {w 10 l 20}
+device pb $pfet pfetlvt {w 20 l 10}
+device pa_dummy $pfet pfetlvt {w 10 l 20 topc 0 botc 1}
+device pb_dummy $pfet pfetlvt {w 20 l 10 topc 0 botc 1}
+device punit $pfet pfetlvt {w 1.5 l 20 polycov 50 viagate 50}
+device pcas $pfet pfetlvt {w 1.5 l 2.5}
+device na $nfet nfet {w 10 l 10}
+device nb $nfet nfet {w 10 l 20}
+device na_dummy $nfet nfet {w 10 l 10 topc 0 botc 1}
+device nb_dummy $nfet nfet {w 10 l 20 topc 0 botc 1}
+device nunit $nfet nfet {w 1.5 l 20 polycov 50 viagate 50}
+device ncas $nfet nfet {w 1.5 l 2.5}
+
+load dac_array -silent
+
+proc param {cell key} {
+    global cells
+    return [dict get $cells $cell $key]
+}
+
+proc width {cell} {
+    return [expr {[param $cell l] + 0.58}]
+}
+
+# place a device with its diffusion's west edge at x and its top at y, and
+# return the x of its west and east contact columns
+proc put {cell x top} {
+    set l [param $cell l]
+    set cx [expr {$x + $l / 2.0 + 0.29}]
+    box values 0 0 0 0
+    getcell dac_array_$cell child [um [param $cell cx]] [um [param $cell cy]] \
+        parent [um $cx] [um [expr {$top - [param $cell w] / 2.0}]]
+    set side [expr {$l / 2.0 + 0.145}]
+    return [list [expr {$cx - $side}] [expr {$cx + $side}]]
+}
+
+proc gate_y {cell top} {
+    return [expr {$top + [param $cell gtp]}]
+}
+
+proc bridge {east_of west_of y1 y2} {
+    rect m1 [expr {$east_of - 0.115}] $y1 [expr {$west_of + 0.115}] $y2
+}
+
+proc gate_bar {x1 x2 y} {
+    rect m1 $x1 [expr {$y - 0.115}] $x2 [expr {$y + 0.115}]
+}
+
+# a gate contact joined to the contact column west of it
+proc gate_tie {column y1 gate} {
+    rect m1 [expr {$column - 0.115}] $y1 [expr {$column + 0.35}] [expr {$gate + 0.115}]
+}
+
+proc track {x1 x2 y {half 0.4}} {
+    rect m2 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+# tap strip with a contact row along its length
+proc strip {x1 y1 x2 y2 diff cont} {
+    foreach layer [list $diff li m1] {
+        rect $layer $x1 $y1 $x2 $y2
+    }
+    if {$x2 - $x1 > $y2 - $y1} {
+        set y [expr {($y1 + $y2) / 2.0}]
+        set area [list [expr {$x1 + 0.3}] [expr {$y - 0.085}] [expr {$x2 - 0.3}] [expr {$y + 0.085}]]
+    } else {
+        set x [expr {($x1 + $x2) / 2.0}]
+        set area [list [expr {$x - 0.085}] [expr {$y1 + 0.3}] [expr {$x + 0.085}] [expr {$y2 - 0.3}]]
+    }
+    rect $cont {*}$area
+    rect mcon {*}$area
+}
+
+set tap 0.47
+proc ring {x1 y1 x2 y2 diff cont} {
+    global tap
+    set x0 [expr {$x1 - $tap}]
+    set x3 [expr {$x2 + $tap}]
+    strip $x0 [expr {$y1 - $tap}] $x3 $y1 $diff $cont
+    strip $x0 $y2 $x3 [expr {$y2 + $tap}] $diff $cont
+    strip $x0 $y1 $x1 $y2 $diff $cont
+    strip $x2 $y1 $x3 $y2 $diff $cont
+}
+
+set order {iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3 VDD VSS}
+proc pin {net x y} {
+    global order
+    box values [um [expr {$x - 0.4}]] [um $y] [um [expr {$x + 0.4}]] [um [expr {$y + 0.8}]]
+    label $net c m3
+    port make [expr {[lsearch $order $net] + 1}]
+}
+
+# connections that the channel west of the arrays joins, on m2 from x = -1 or on m4
+proc reach {net y {east ""}} {
+    global reached
+    lappend reached($net) $y $east
+}
+
+set ring_west 1.0
+set start [expr {$ring_west + 2.0}]
+set channel {VDD VSS iref ng imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 cng}
+
+# main pmos mirror, rows top first: r reference diode, f feed of the sink
+# mirror, 0 to 3 main taps, c compensation feed
+# the twelve c units form one series stack, west to east along the top row and
+# then along the bottom row
+set pmos_rows {
+    {c c c c c c}
+    {r r 0 1 r r}
+    {r f 2 3 r r}
+    {c c c c c c}
+}
+set pmos_net {r iref f ng 0 imp0 1 imp1 2 imp2 3 imp3}
+set pmos_track {VDD 18.9 iref 17.3 ng 15.7 cng 15.7 imp0 14.1 imp1 12.5 imp2 10.9 imp3 9.3}
+set riser_track 12.5
+set feeds 12
+set pmos_pitch 23.0
+set pmos_base 16.5
+
+set feed 0
+set rows [llength $pmos_rows]
+for {set row 0} {$row < $rows} {incr row} {
+    set base [expr {$pmos_base + ($rows - 1 - $row) * $pmos_pitch}]
+    set top [expr {$base + 20}]
+    set x $start
+    set columns {}
+
+    lassign [put pb_dummy $x $top] west east
+    gate_tie $west [expr {$base - 0.435}] $base
+    lappend columns $west VDD $east VDD
+    set x [expr {$x + [width pb_dummy] + $gap}]
+
+    set previous ""
+    foreach unit [lindex $pmos_rows $row] {
+        if {$unit eq "c"} {
+            set source [expr {$feed ? "feed$feed" : "VDD"}]
+            incr feed
+            set drain [expr {$feed < $feeds ? "feed$feed" : "cng"}]
+        } else {
+            set source VDD
+            set drain [dict get $pmos_net $unit]
+        }
+        lassign [put pa $x $top] a_west a_east
+        set x [expr {$x + [width pa] + $gap}]
+        lassign [put pb $x $top] b_west b_east
+        set x [expr {$x + [width pb] + $gap}]
+        bridge $a_east $b_west [expr {$top - 10}] $top
+        if {$source eq $previous} {
+            bridge $previous_east $a_west [expr {$top - 10}] $top
+            set columns [lrange $columns 0 end-2]
+        } else {
+            lappend columns $a_west $source
+        }
+        lappend columns $b_east $drain
+        set previous $drain
+        set previous_east $b_east
+    }
+    set bar_end [expr {$b_east - 0.165}]
+
+    lassign [put pa_dummy $x $top] west east
+    gate_tie $west [expr {$top - 10.435}] [expr {$top - 10}]
+    lappend columns $west VDD $east VDD
+    set array_east [expr {$x + [width pa_dummy]}]
+
+    set gate [gate_y pa $top]
+    gate_bar [expr {$start - 0.8}] $bar_end $gate
+    via 1 [expr {$start - 0.8}] $gate
+    track -1.0 [expr {$start - 0.8}] $gate 0.18
+    reach iref $gate
+
+    # the feed node between the two c rows rises on m3 at its first column
+    foreach {column net} $columns {
+        set y [expr {$base + ([dict exists $pmos_track $net] ? [dict get $pmos_track $net] : $riser_track)}]
+        via 1 $column $y
+        if {$net in $channel} {
+            set far($net) [expr {$column + 0.4}]
+            set level($net) $y
+            continue
+        }
+        if {![info exists riser($net)]} {
+            set riser($net) $column
+        }
+        track [expr {min($column, $riser($net))}] [expr {max($column, $riser($net))}] $y
+        via 2 $riser($net) $y
+        lappend riser_y($net) $y
+    }
+    set far(VDD) [expr {$array_east + 1.5}]
+    foreach net [array names far] {
+        track -1.0 $far($net) $level($net)
+        reach $net $level($net)
+    }
+    array unset far
+    set vdd $level(VDD)
+    via 1 [expr {$ring_west - $tap / 2}] $vdd
+    via 1 [expr {$array_east + 1.0 + $tap / 2}] $vdd
+}
+set pmos_east [expr {$array_east + 1.0}]
+set pmos_top [expr {$pmos_base + ($rows - 1) * $pmos_pitch + 20}]
+
+foreach net [array names riser_y] {
+    rect m3 [expr {$riser($net) - 0.3}] [tcl::mathfunc::min {*}$riser_y($net)] \
+        [expr {$riser($net) + 0.3}] [tcl::mathfunc::max {*}$riser_y($net)]
+}
+
+# main nmos sinks: d sink diode, 0 to 3 main sinks
+set nmos_row {0 1 d 2 3}
+set nmos_net {d ng 0 imn0 1 imn1 2 imn2 3 imn3}
+set nmos_track {VSS 8.9 ng 7.3 imn0 5.7 imn1 4.1 imn2 2.5 imn3 0.9}
+set top 10.0
+set x $start
+set columns {}
+
+lassign [put na_dummy $x $top] west east
+gate_tie $west -0.39 0
+lappend columns $west VSS $east VSS
+set x [expr {$x + [width na_dummy] + $gap}]
+
+foreach unit $nmos_row {
+    lassign [put nb $x $top] c_west c_east
+    set x [expr {$x + [width nb] + $gap}]
+    lassign [put nb $x $top] b_west b_east
+    set x [expr {$x + [width nb] + $gap}]
+    lassign [put na $x $top] a_west a_east
+    set x [expr {$x + [width na] + $gap}]
+    bridge $c_east $b_west 0 $top
+    bridge $b_east $a_west 0 $top
+    lappend columns $c_west VSS $a_east [dict get $nmos_net $unit]
+}
+set bar_end [expr {$a_east - 0.165}]
+
+lassign [put nb_dummy $x $top] west east
+gate_tie $west -0.39 0
+lappend columns $west VSS $east VSS
+set array_east [expr {$x + [width nb_dummy]}]
+
+set gate [gate_y na $top]
+gate_bar [expr {$start - 0.8}] $bar_end $gate
+via 1 [expr {$start - 0.8}] $gate
+track -1.0 [expr {$start - 0.8}] $gate 0.18
+reach ng $gate
+
+foreach {column net} $columns {
+    set far($net) [expr {$column + 0.4}]
+}
+set far(VSS) [expr {$array_east + 1.5}]
+foreach net [array names far] {
+    set y [dict get $nmos_track $net]
+    track -1.0 $far($net) $y
+    reach $net $y
+}
+foreach {column net} $columns {
+    via 1 $column [dict get $nmos_track $net]
+}
+set vss [dict get $nmos_track VSS]
+via 1 [expr {$ring_west - $tap / 2}] $vss
+via 1 [expr {$array_east + 1.0 + $tap / 2}] $vss
+set nmos_east [expr {$array_east + 1.0}]
+
+ring $ring_west -1.5 $nmos_east 11.5 psd psc
+ring $ring_west [expr {$pmos_base - 1.5}] $pmos_east [expr {$pmos_top + 1.5}] nsd nsc
+for {set row 1} {$row < $rows} {incr row} {
+    set y [expr {$pmos_base + ($row - 1) * $pmos_pitch + 21.2}]
+    strip [expr {$ring_west - $tap}] $y [expr {$pmos_east + $tap}] [expr {$y + $tap}] nsd nsc
+}
+rect nwell [expr {$ring_west - 1.5}] [expr {$pmos_base - 3.0}] \
+    [expr {$pmos_east + 1.5}] [expr {$pmos_top + 3.0}]
+
+# compensation columns, slots bottom to top: 0 to 3 taps, g diode, c copy into
+# the pmos diode, d dummy on the rail
+# the second nmos column is the first upside down with one diode unit traded
+# for a tap 2 unit, which keeps every group's centroid within 3.5 um of the
+# array's centre
+set nmos_columns {
+    {d g g 1 g g 0 2 c g g 1 g 3 g g 1 g g 0 2 c g g 1 g g d}
+    {d g g 1 g g c 2 0 g g 1 g 2 3 g 1 g g c 2 0 g g 1 g g d}
+}
+set pmos_columns {
+    {d 1 0 2 g 1 3 1 0 2 g 1 2 1 g 2 0 1 3 1 g 2 0 1 d}
+}
+set slot_pitch 2.6
+set column_pitch 32.0
+set comp_base [expr {-4.9 - 28 * $slot_pitch}]
+set comp_bottom [expr {$comp_base - 9.0}]
+
+proc comp {side columns inner_west} {
+    global slot_pitch column_pitch comp_base comp_bottom gap tap
+    set y0 $comp_base
+    set p [expr {$side eq "p"}]
+    set rail [expr {$p ? "VDD" : "VSS"}]
+    set out [expr {$p ? "icp" : "icn"}]
+    set diff [expr {$p ? "nsd" : "psd"}]
+    set cont [expr {$p ? "nsc" : "psc"}]
+    set unit ${side}unit
+    set taps [expr {$p ? 4 : 5}]
+    set gtp [param $unit gtp]
+    set half [expr {[width $unit] / 2.0}]
+    set slots_most [tcl::mathfunc::max {*}[lmap slots $columns {llength $slots}]]
+    set inner_top [expr {$y0 + $slots_most * $slot_pitch + 0.4}]
+    set inner_bottom [expr {$y0 - 6.0}]
+    set cx [expr {$inner_west + 2 * $gap + $tap + $half}]
+    set spines {}
+
+    # each column between two tap strips, drains east to one m3 track a tap
+    for {set column 0} {$column < [llength $columns]} {incr column} {
+        set slots [lindex $columns $column]
+        set rail_strip [expr {$cx - $half - $gap}]
+        strip [expr {$rail_strip - $tap}] $inner_bottom $rail_strip $inner_top $diff $cont
+        strip [expr {$cx + $half + $gap}] [expr {$y0 - 0.5}] \
+            [expr {$cx + $half + $gap + $tap}] $inner_top $diff $cont
+        set gates {}
+        for {set slot 0} {$slot < [llength $slots]} {incr slot} {
+            set top [expr {$y0 + $slot * $slot_pitch + 1.5}]
+            set mid [expr {$top - 0.75}]
+            set gate [expr {$top + $gtp}]
+            lassign [put $unit [expr {$cx - $half}] $top] west east
+            rect m1 [expr {$rail_strip - 0.1}] [expr {$top - 1.5}] [expr {$west + 0.115}] $top
+            via 1 $east $mid
+            via 1 $cx $gate
+            set kind [lindex $slots $slot]
+            switch -- $kind {
+                d {
+                    via 1 $west $mid
+                    track $west $east $mid 0.18
+                    rect m2 [expr {$cx - 0.18}] $mid [expr {$cx + 0.18}] $gate
+                }
+                g {
+                    track $cx $east $mid 0.18
+                    rect m2 [expr {$cx - 0.18}] $mid [expr {$cx + 0.18}] $gate
+                    lappend gates $gate
+                }
+                default {
+                    set k [expr {$kind eq "c" ? 4 : $kind}]
+                    set x [expr {$cx + 12.8 + 1.3 * $k}]
+                    track $east $x $mid 0.18
+                    via 2 $x $mid
+                    lappend track_y($column,$k) $mid
+                    lappend gates $gate
+                }
+            }
+        }
+        rect m2 [expr {$cx - 0.3}] [tcl::mathfunc::min {*}$gates] \
+            [expr {$cx + 0.3}] [tcl::mathfunc::max {*}$gates]
+        lappend spines $cx
+
+        # tracks of the column to the west joined under the units
+        if {$column > 0} {
+            for {set k 0} {$k < $taps} {incr k} {
+                set y [expr {$y0 - 1.5 - 0.8 * $k}]
+                set x1 [expr {$cx - $column_pitch + 12.8 + 1.3 * $k}]
+                set x2 [expr {$cx + 12.8 + 1.3 * $k}]
+                track $x1 $x2 $y 0.18
+                via 2 $x1 $y
+                via 2 $x2 $y
+                lappend track_y([expr {$column - 1}],$k) $y
+                lappend track_y($column,$k) $y
+            }
+        }
+        set cx [expr {$cx + $column_pitch}]
+    }
+    set cx [lindex $spines end]
+
+    # one cascode a tap, drains brought down to the block's edge, and on the
+    # nmos side a fifth that takes the copy into the pmos diode
+    set cascode_x [expr {$cx + 14.4 + 1.3 * $taps}]
+    set cascode_in [expr {$y0 + ($p ? 9.85 : 15.05)}]
+    for {set k 0} {$k < $taps} {incr k} {
+        set top [expr {$y0 + (8 + $k) * $slot_pitch + 2.8}]
+        set mid [expr {$top - 0.75}]
+        lassign [put ${side}cas [expr {$cascode_x - 1.54}] $top] west east
+        set x [expr {$cx + 12.8 + 1.3 * $k}]
+        via 1 $west $mid
+        track $x $west $mid 0.18
+        via 2 $x $mid
+        lappend track_y([expr {[llength $columns] - 1}],$k) $mid
+        set x [expr {$cascode_x + 4.5 + 1.3 * $k}]
+        via 1 $east $mid
+        track $east $x $mid 0.18
+        via 2 $x $mid
+        if {$k < 4} {
+            rect m3 [expr {$x - 0.4}] $comp_bottom [expr {$x + 0.4}] $mid
+            pin $out$k $x $comp_bottom
+        } else {
+            via 3 $x $mid
+            set copy [list $x $mid]
+        }
+        set gate [gate_y ${side}cas $top]
+        via 1 $cascode_x $gate
+    }
+    rect m2 [expr {$cascode_x - 0.3}] $cascode_in [expr {$cascode_x + 0.3}] $gate
+
+    foreach key [array names track_y] {
+        lassign [split $key ,] column k
+        set x [expr {[lindex $spines $column] + 12.8 + 1.3 * $k}]
+        rect m3 [expr {$x - 0.3}] [tcl::mathfunc::min {*}$track_y($key)] \
+            [expr {$x + 0.3}] [tcl::mathfunc::max {*}$track_y($key)]
+    }
+
+    set inner_east [expr {$cascode_x + 4.5 + 1.3 * ($taps - 1) + 1.5}]
+    ring $inner_west $inner_bottom $inner_east $inner_top $diff $cont
+    if {$p} {
+        rect nwell [expr {$inner_west - 1.5}] [expr {$inner_bottom - 1.5}] \
+            [expr {$inner_east + 1.5}] [expr {$inner_top + 1.5}]
+    }
+
+    set rail_y [expr {$y0 + ($p ? 45.0 : 40.0)}]
+    set rail_x [expr {$inner_west - $tap / 2}]
+    stack 3 $rail_x $rail_y
+    reach $rail $rail_y $rail_x
+    set section [dict create spines $spines cascode_x $cascode_x cascode_in $cascode_in \
+        west [expr {$inner_west - $tap}] east [expr {$inner_east + $tap}]]
+    if {[info exists copy]} {
+        dict set section copy $copy
+    }
+    return $section
+}
+
+set nmos_comp [comp n $nmos_columns $ring_west]
+set pmos_comp [comp p $pmos_columns [expr {[dict get $nmos_comp east] + 3.0 + $tap}]]
+
+# cascode gates, the diode strap and the copy into the pmos diode
+foreach {side net} {n ng p iref} {
+    set section [set ${side}mos_comp]
+    set x [dict get $section cascode_x]
+    set y [dict get $section cascode_in]
+    stack 3 $x $y
+    reach $net $y $x
+}
+set y [expr {$comp_base + 50.0}]
+foreach x [dict get $nmos_comp spines] {
+    via 2 $x $y
+    via 3 $x $y
+}
+reach cng $y $x
+lassign [dict get $nmos_comp copy] x y
+set spine [lindex [dict get $pmos_comp spines] 0]
+via 2 $spine $y
+via 3 $spine $y
+rect m4 $x [expr {$y - 0.3}] $spine [expr {$y + 0.3}]
+
+# channel west of the arrays, one m3 bar a net
+for {set k 0} {$k < [llength $channel]} {incr k} {
+    set net [lindex $channel $k]
+    set x [expr {-2.0 - 1.6 * $k}]
+    set ys {}
+    foreach {y east} $reached($net) {
+        lappend ys $y
+        if {$east eq ""} {
+            track $x -1.0 $y
+            via 2 $x $y
+        } else {
+            via 3 $x $y
+            rect m4 $x [expr {$y - 0.3}] $east [expr {$y + 0.3}]
+        }
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    rect m3 [expr {$x - 0.4}] [expr {$low - 1.0}] [expr {$x + 0.4}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
+    if {$net ni {ng cng}} {
+        pin $net $x [expr {$low - 1.0}]
+    }
+}
+
+paint_cuts
+
+select top cell
+gds write build/dac_array.gds
+quit -noprompt
