@@ -26,7 +26,7 @@ XMT2_4 s2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 XMT2_5 s2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos unit
 
 * degeneration
-* 29 units of 8.32 kOhm, which the body effect and 2/gm bring to 1/Gm2 near 306 kOhm
+* 30 units of 8.32 kOhm, which the body effect and 2/gm bring to 1/Gm2 near 314 kOhm
 XRd1 s1 d1 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd2 d1 d2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd3 d2 d3 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
@@ -55,7 +55,8 @@ XRd25 d24 d25 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd26 d25 d26 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd27 d26 d27 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 XRd28 d27 d28 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
-XRd29 d28 s2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd29 d28 d29 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
+XRd30 d29 s2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ shared resistor unit
 
 * pmos bias
 * low-voltage cascode branch, so XMPD sees the 0.2 V drain room of the fold sources

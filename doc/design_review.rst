@@ -4,6 +4,13 @@ Design review
 The architecture was reviewed before circuit design by reading it against the
 specification and the kit's model files, with hand calculation and small
 behavioural loop models. A second reading of the architecture added case S1.
+The first cut was then reviewed against its own runs (cases V1 to V7), the
+plan of work for the corners, the layout and the model was reviewed (W1 to
+W5, of which W2 and W4 bear on the present design), and the rescaling of the
+loop that mends V3 was given to a reviewer with no part in it before it was
+built (N1 to N6). That reviewer worked from the specification, the
+architecture and the proposed values, with scratch runs of the kit's models
+and of the fit script's loop.
 Each row gives the failing case, its severity, the fix taken into the
 architecture, and the test or run that covers it now. Where the covering run is not built yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -67,3 +74,78 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - The start-up bench also times the Gm tail current against its designed value in the same ramp and reports the later of the two times, or no value when either fails.
      - row ``startup`` at every corner
+   * - V1
+     - The fit script's behavioural loop scaled C1 and C2 by the R x C spread and Gm and IFS by its inverse, which squared the first integrator's scaling, and left Gm2 unscaled.
+     - serious
+     - ``design/fir_fit.py`` scales every resistor-set quantity (Gm, IFS, Gm2, Ra, Rb, the compensation currents) by the kit's resistor ratio and C1, C2 by its capacitor ratio, at five cases from the architecture's table.
+     - ``test_scaled_steps_go_as_one_over_rc`` (the x1 step for one DAC period and Gm2 Ts/C2 scale by exactly 1/(R x C), with R and C unequal in both orders) and ``test_cases_take_the_kit_values``
+   * - V2
+     - No row was judged at the extremes of R x C (0.737 and 1.312).
+     - serious
+     - Project rows at fast_hot with -40 C and 1.62 V and at slow_cold with 85 C.
+     - rows ``bitstream_mean_lowest_rc``, ``bitstream_mean_highest_rc``, ``noise_highest_rc`` and the swing rows at both extremes
+   * - V3
+     - gm2 compressed at every corner (90% of its Gm at 0.3 V differential at tt), while x1 reached 0.56 V differential at tt and more than 1 V at fast_hot.
+     - serious
+     - C1 doubled to 60 pF, Ra = 2 Rb so that x2 is halved again, and gm2 rebuilt at 3.27 uS with 29 degeneration units and a native input pair that keeps the tail sinks saturated. See the design notes (loop swings) for what remains at fast_hot.
+     - rows ``gm2_linear_input``, ``gm2_linear_output``, ``ota1_gain_at_swing`` and the swing rows; ``test_integrator_swing`` at all five cases
+   * - V4
+     - The ideal loop's SQNR at the highest R x C is near 85 dB, which leaves little for noise and distortion.
+     - moderate
+     - No change required. The rescaling keeps the loop's coefficients, and the fit script pools four tone phases, because one record scatters by about 1 dB.
+     - ``test_sqnr_every_case``; the fit script's SQNR at the highest R x C (85.7 dB with the drawn compensation taps and the summer's lag)
+   * - V5
+     - Total power was 244.8 uW of 250 uW, so current could not be added for V3.
+     - moderate
+     - The mend adds no current. gm2 keeps its 5 uA tails.
+     - row ``power``
+   * - V6
+     - The array drawn as 446 separate units made one loop transient take 676 s.
+     - moderate
+     - One unit a main tap, seven reference units, compensation taps of 4, 8, 5 and 2 units. The extracted array holds 163 devices.
+     - the extracted loop transient's time, in the design notes
+   * - V7
+     - The offset sigma (1.62 mV at tt) moves the bitstream mean at +50 mV by about 0.016 a sigma.
+     - minor
+     - No change required, since the row is judged without mismatch. The offset is recorded at slow_cold and fast_hot.
+     - crossing runs in the design notes
+   * - W2
+     - No row read the loop's swings, and the DC mean stays near 0.5 while x2 clips.
+     - serious
+     - Rows on ``x1_peak_v`` and ``x2_peak_v`` of both loop benches at every corner and both R x C extremes, limited to 0.35 V a side, the range over which gm2 keeps 97% of its Gm and ota1 70 dB of gain.
+     - rows ``x1_swing*`` and ``x2_swing*``
+   * - W4
+     - A main tap over Iref was 5/34, which one or two units a tap cannot draw exactly.
+     - serious
+     - Rref of 17 units and a parallel pair (17.5 units), so Iref is exactly seven main units. The fit asks 0.5718 and the array gives 4/7 = 0.5714.
+     - row ``full_scale`` of ``signoff/dac_array.toml`` at every corner, on the extracted array
+   * - N1
+     - The compensation diodes were wide single devices of another width bin than the tap units, fed by fifth-size devices of another geometry, so the compensation-to-main ratio moved by -17% to +16% across process. At ff with high resistors and capacitors at 85 C the behavioural loop lost about 5 dB of SQNR.
+     - serious
+     - The compensation reference is twelve main units in series into a diode of 29 compensation units, copied by four units into a pmos diode of four units. The unit stays within -3.1% to +2.1% of tt at the three corners.
+     - ``benches/dac_ratio.sp`` prints the compensation unit currents on the extracted array at every corner; crossing runs
+   * - N2
+     - About three times the degeneration gives 4.09 uS, not 3.19 uS.
+     - moderate
+     - The degeneration count was set from gm2's own bench (29 units, 3.27 uS at tt against the fit's 3.269 uS with C2 of 76.4 pF).
+     - ``gm2_range`` prints ``gm2_us`` at every corner
+   * - N3
+     - With the lvt pair the tail sinks go into triode at large negative swing, so Gm expands by up to 29% at 0.6 V differential.
+     - moderate
+     - A native nfet_05v0_nvt pair, l = 10, which leaves at least 0.25 V across the tail sinks.
+     - row ``gm2_linear_input`` at every corner and at the lowest R x C
+   * - N4
+     - The drawn compensation taps differ from the fit by up to 6%, which the fit script never saw.
+     - minor
+     - The fit script rounds the taps to whole units of a least-squares unit and runs every case with them.
+     - ``test_built_taps_known_unit``; the fit script's cases
+   * - N5
+     - The y node carries about 123 fF, not 80 fF, and its lag was not modelled.
+     - minor
+     - ``node_f`` = 123 fF, and the behavioural loop carries y as a lagging state.
+     - the fit script's cases
+   * - N6
+     - The source half of the main full scale reads -0.53% at slow_cold with the real bias.
+     - minor
+     - None. The row holds each half at the three corners on the array alone, and the mean moves by at most 0.002.
+     - row ``full_scale`` of ``signoff/dac_array.toml``
