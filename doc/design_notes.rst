@@ -16,15 +16,60 @@ NTF peak above the architecture's bound
   Fix: k2 = 0.175 (peak 2.487). The FIR fit then gives k1' = 1.0125 and
   Gm2 = 9.57 uS with C2 = 110 pF.
 
-Swing at fast R x C
-  Cause: the behavioural loop of ``design/fir_fit.py`` at a -6 dBFS, 250 Hz
-  tone swings x1 to 0.34 V a side at nominal R x C but to about 0.9 V a side
-  at R x C of 0.78 (fast_hot). Both integrator gains rise together there while
-  the compensation taps, set by a current into a resistor, stay put, so the
-  one-bit loop loses margin and the states grow faster than 1/(R x C). The NRZ
-  loop does the same (0.51 V to 0.83 V), so the FIR DAC is not the cause.
-  Fix: none yet. The swing test at 0.78 stays in as a listed miss, and the
-  loop benches print the peak x1 swing at every corner.
+R and C scaled together in the fit script
+  Cause: the behavioural loop multiplied C1 and C2 by the R x C spread and
+  divided Gm and IFS by it, so the first integrator's gain went as the square
+  of the spread, and Gm2 was left unscaled. Its "0.9 V a side at 0.78" was
+  mostly this error.
+  Fix: every quantity set by a resistor (Gm, IFS, Gm2, Ra, Rb and the
+  compensation currents) is scaled by the kit's resistor ratio and C1 and C2
+  by its capacitor ratio, at five cases from tt to the highest R x C. A test
+  checks that the x1 step of one DAC period and Gm2 Ts/C2 go as exactly
+  1/(R x C) with R and C unequal.
+
+SQNR scatter of one record
+  Cause: one 65536-sample record at one tone phase scatters the SQNR by about
+  1 dB, so two loops that differ only in scale gave 85.8 and 84.0 dB at the
+  highest R x C.
+  Fix: the fit script pools the tone and noise powers of four records at
+  four phases. Over twelve phases the old and the new scaling give 84.5 and
+  84.2 dB with exact taps, and with the drawn taps and the summer's lag the
+  script gives 85.7 dB (four phases).
+
+Loop swings
+  Cause: in the first cut gm2 kept 90% of its Gm only to 0.3 V differential
+  at tt, while x1 reached 0.56 V differential there and about 1 V at
+  fast_hot. A behavioural loop with gm2's measured compression (a scratch
+  variant of the fit script's loop) gave smaller swings than the linear loop,
+  not larger, so compression alone did not explain fast_hot (see the
+  comparator note below).
+  Fix: C1 = 60 pF a side halves x1, Ra = 3 MOhm and Rb = 1.5 MOhm weight x2
+  up so that x2 is halved again, and gm2 runs at 3.18 uS into 76.4 pF with 30
+  degeneration units, so its linear range is three times wider. The loop's
+  coefficients are unchanged. The fit script gives at most 0.33 V a side for
+  x1 and 0.19 V for x2 at the lowest R x C with a -6 dBFS tone.
+
+gm2 tails in triode
+  Cause: with the lvt input pair and x1 at 0.55 V a side, the tail sinks had
+  108 mV at tt and 74 mV at slow_cold, and Gm rose by up to 22% at 0.7 V
+  differential. The 3.3 V native device has no model above l = 0.908 um, and
+  at l = 0.9 its Gm moved with the supply.
+  Fix: an nfet_05v0_nvt pair at l = 10, which leaves the tails at least
+  0.25 V. Gm2 at tt is 3.18 uS, 2.8% under the fit's 3.27 uS for 76.4 pF,
+  which 29 units would meet only by losing the slow_cold range (0.9685
+  against 0.97).
+
+Comparator decisions at fast_hot
+  Cause: the StrongARM regenerates in about 0.2 ns at ff and 85 C. At the
+  loop benches' default reltol the time step skipped the regeneration and the
+  comparator took decisions of up to 66 mV the wrong way (55 of 319 in one
+  loop run, and an inverted band from -30 to +40 mV in a staircase test of
+  the comparator alone). The loop then swung x1 to 0.48 V a side at fast_hot.
+  At tt, slow_cold and ff at -40 C the same test gave no wrong decision.
+  Fix: the loop benches run at reltol = 1e-4, which gives no wrong decision in
+  the staircase and x1 of 0.21 V a side at fast_hot. Gear integration also
+  resolved the comparator but made the delay chain slip four bits at
+  fast_hot, so it was not kept. The loop transient takes about twice as long.
 
 Summing node settling
   Cause: the first summer used res_high_po 1 um wide and 4.6 mm long, whose
@@ -71,7 +116,7 @@ Virtual-ground loop phase margin
 
 Total power
   Cause: the blocks came out above the architecture's current budget
-  (gm_input 54 uA with its 25 uA tails, gm2 20 uA, bias 20 uA, DAC 11 uA and
+  (gm_input 54 uA with its 25 uA tails, gm2 23.5 uA, bias 20 uA, DAC 11 uA and
   ota1 31.5 uA), for 252.8 uW at tt against 250 uW.
   Fix: ota1's output sinks go from 10 uA to 8 uA, still above the 6 uA that C1
   and the loads need at fast_hot by hand estimate (input and DAC current into
@@ -113,8 +158,8 @@ Comparator latch
 
 Comparator decisions in simulation
   Cause: at ngspice's default reltol, decisions at 10 uV came out at random.
-  Fix: block benches of the comparator use reltol = 1e-5. The loop benches keep
-  the default, because y moves by millivolts there.
+  Fix: block benches of the comparator use reltol = 1e-5, and the loop benches
+  reltol = 1e-4 (see the note on decisions at fast_hot).
 
 Delay chain
 -----------
@@ -173,6 +218,31 @@ pfet_01v8 model check
   which is a fatal model-check error.
   Fix: w = 0.6 um.
 
+Compensation reference across process
+  Cause: with one unit a main tap, the first compensation diodes were wide
+  single devices of another width bin than the w = 1.5 um tap units, fed by
+  fifth-size devices of another geometry than the main unit. The compensation
+  unit then moved by -17% at ss to +16% at ff against the main units, and the
+  behavioural loop lost about 5 dB of SQNR at ff with high resistors and
+  capacitors at 85 C.
+  Fix: twelve main units in series feed a diode of 29 compensation units, and
+  four units copy that current into a pmos diode of four units. The unit moves
+  by -3.1% to +2.1% across the three corners on the extracted array.
+
+Full scale with one unit a tap
+  Cause: a tap of one or two units against the old 5/34 ratio needs 6.8 or
+  13.6 reference units, and rounding moves the +50 mV mean by 0.015 to 0.022.
+  Fix: Rref of 17 units and a parallel pair (17.5 units), so Iref is 6.184 uA
+  and exactly seven main units. The fit asks 0.5718 for the main full scale
+  over Iref and the array gives 4/7 = 0.5714.
+
+Latch-up rules in the array
+  Cause: Magic's rule LU.3 wants every p-diffusion within 15 um of an n-tap,
+  which the wide compensation diodes and two pmos rows broke, and a dropped
+  p-tap ring round the main nmos row gave 23 LU.2 errors.
+  Fix: n-tap strips between the pmos rows, compensation units of one size,
+  and the p-tap ring restored.
+
 Compensation tap output resistance
   Cause: single weak-inversion units moved 0.14% to 0.47% for 50 mV at their
   output.
@@ -183,7 +253,11 @@ Loop transient time
   transient take 676 s at tt.
   Fix: each group of identical units in parallel is one instance with m and
   mult both set to the unit count, which keeps the current and the mismatch of
-  that many units. The loop transient then takes about 206 s.
+  that many units. The loop transient then takes about 206 s. The drawn array
+  now has one unit a main tap and 163 extracted devices (147 of the schematic
+  and 16 dummies), and one loop transient with it took 3.5 minutes of wall
+  time at tt at the default reltol, against 3.1 minutes for the schematic
+  array.
 
 Loop
 ----
