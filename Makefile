@@ -57,19 +57,20 @@ layout:
 layout-png: layout
 	klayout -zz -r layout/png.py
 
-# once-off crossings of the corners, outside CI; each case's log lands in build/crossings
+# once-off crossings of the corners, outside CI; each case's log lands in build/crossings, and a
+# missed row is printed with the rest rather than stopping the sweep
 CROSSING_BENCHES := noise hd3 psrr ota_loop cm_loops bias_loop startup gm2_range ota1_swing loop
 CROSSINGS := build/crossings
 
 .PHONY: crossings
 crossings: build
 	mkdir -p $(CROSSINGS)
-	signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at temp=-40 --out $(CROSSINGS)/slow_cold > $(CROSSINGS)/slow_cold.log
-	signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.62 --out $(CROSSINGS)/fast_hot_low_supply > $(CROSSINGS)/fast_hot_low_supply.log
-	signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at temp=-40 --at vdd=1.62 --out $(CROSSINGS)/lowest_rc > $(CROSSINGS)/lowest_rc.log
-	signoff sim crossings/ss_low_rc.toml $(CROSSING_BENCHES) --corner ss_low_rc --at temp=-40 --out $(CROSSINGS)/ss_low_rc > $(CROSSINGS)/ss_low_rc.log
-	signoff sim crossings/ff_high_rc.toml $(CROSSING_BENCHES) --corner ff_high_rc --at temp=85 --out $(CROSSINGS)/ff_high_rc > $(CROSSINGS)/ff_high_rc.log
-	signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at temp=85 --out $(CROSSINGS)/highest_rc > $(CROSSINGS)/highest_rc.log
-	signoff sim $(SIGNOFF_CONFIG) offset --corner slow_cold --at temp=-40 --samples 30 --out $(CROSSINGS)/offset_slow_cold > $(CROSSINGS)/offset_slow_cold.log
-	signoff sim $(SIGNOFF_CONFIG) offset --corner fast_hot --at temp=85 --samples 30 --out $(CROSSINGS)/offset_fast_hot > $(CROSSINGS)/offset_fast_hot.log
+	-signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at temp=-40 --out $(CROSSINGS)/slow_cold > $(CROSSINGS)/slow_cold.log
+	-signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at vdd=1.62 --out $(CROSSINGS)/fast_hot_low_supply > $(CROSSINGS)/fast_hot_low_supply.log
+	-signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner fast_hot --at temp=-40 --at vdd=1.62 --out $(CROSSINGS)/lowest_rc > $(CROSSINGS)/lowest_rc.log
+	-signoff sim crossings/ss_low_rc.toml $(CROSSING_BENCHES) --corner ss_low_rc --at temp=-40 --out $(CROSSINGS)/ss_low_rc > $(CROSSINGS)/ss_low_rc.log
+	-signoff sim crossings/ff_high_rc.toml $(CROSSING_BENCHES) --corner ff_high_rc --at temp=85 --out $(CROSSINGS)/ff_high_rc > $(CROSSINGS)/ff_high_rc.log
+	-signoff sim $(SIGNOFF_CONFIG) $(CROSSING_BENCHES) --corner slow_cold --at temp=85 --out $(CROSSINGS)/highest_rc > $(CROSSINGS)/highest_rc.log
+	-signoff sim $(SIGNOFF_CONFIG) offset --corner slow_cold --at temp=-40 --samples 30 --out $(CROSSINGS)/offset_slow_cold > $(CROSSINGS)/offset_slow_cold.log
+	-signoff sim $(SIGNOFF_CONFIG) offset --corner fast_hot --at temp=85 --samples 30 --out $(CROSSINGS)/offset_fast_hot > $(CROSSINGS)/offset_fast_hot.log
 	grep -h -E '^row ' $(CROSSINGS)/*.log

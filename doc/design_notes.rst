@@ -33,8 +33,9 @@ SQNR scatter of one record
   highest R x C.
   Fix: the fit script pools the tone and noise powers of four records at
   four phases. Over twelve phases the old and the new scaling give 84.5 and
-  84.2 dB with exact taps, and with the drawn taps and the summer's lag the
-  script gives 85.7 dB (four phases).
+  84.2 dB with exact taps, within the scatter of each other. With the drawn
+  taps, the summer's lag and C2 of 76.4 pF the script gives 84.8 dB over four
+  phases, against 85.4 dB for the first cut's scaling in the same estimator.
 
 Loop swings
   Cause: in the first cut gm2 kept 90% of its Gm only to 0.3 V differential
@@ -275,46 +276,116 @@ Bitstream mean bias
   +0.508 and -0.500 at tt, and +0.500 at slow_cold and fast_hot.
 
 Run times
-  One loop transient of 324 cycles takes about 4.4 minutes of wall time at tt
-  on one thread (206 s of analysis), measured with ``signoff sim`` on the
-  loop_negative bench. A whole ``bash .ci/run`` in a clean clone with an
-  empty HOME took 6.3 minutes of wall time on 8 cores (29 minutes of CPU), of
-  which the spec check took 350 s.
+  One loop transient of 324 cycles took 782 s of analysis at tt in the last
+  clean-clone CI run (412 s to 810 s over the ten loop runs, with up to eight
+  other simulations and the crossing runs on the same 8 cores). With the
+  extracted array and the default reltol it took 3.5 minutes of wall time at
+  tt alone, against 3.1 minutes for the schematic array, and reltol = 1e-4
+  roughly doubles that, so the loop transient is now above the 160 s to 210 s
+  that the model's plan of work assumed (listed in ``signoff/pending``).
+  The whole ``bash .ci/run`` in a clean clone with an empty HOME took 23.3
+  minutes of wall time (116 minutes of CPU): the project's tests 66 s, the
+  spec check of ``signoff/sabrereadout.toml`` 1306 s, its start-up fault 8 s,
+  and the whole of ``signoff/dac_array.toml`` (DRC, LVS, extraction, its row
+  and its layout fault) about 20 s.
 
 Crossing runs
 -------------
 
-These runs were made once with ``signoff sim`` outside CI, on the schematic,
-with the netlists of the last CI run. Every row held at fast and hot with a
-1.62 V supply, so no case was added to the configuration.
+These runs were made once with ``make crossings`` (``signoff sim`` outside
+CI), on the schematic with the extracted DAC array, with the netlists of the
+last CI run. Two crossings that no locked corner reaches have scratch
+configurations under ``crossings/``. Each entry is the figure of that case
+alone. PSRR is the worst of 20 mismatch samples, the cm_loops figure the
+least of its three loops, and the loop figures are at +50 mV.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Figure
-   * - fast_hot at 1.62 V (``--at vdd=1.62``), hd3
-     - -82.5 dBc
-   * - fast_hot at 1.62 V, noise
-     - 2.58 uV
-   * - fast_hot at 1.62 V, psrr, 20 samples
-     - 64.8 dB worst
-   * - fast_hot at 1.62 V, ota_loop
-     - 69.2 deg
-   * - fast_hot at 1.62 V, cm_loops
-     - 69.2 deg worst of three
-   * - fast_hot at 1.62 V, bias_loop
-     - 68.2 deg
-   * - fast_hot at 1.62 V, startup
-     - 3.1 us
-   * - fast_hot at 1.62 V, loop at +50 mV
-     - mean 0.500, x1 peak 0.49 V a side
-   * - slow_cold, hd3 bench with a 0.8 V input common mode and 60 mV peak a side (120% of full scale)
-     - -77.0 dBc, x1 0.63 V a side across the bench's 150 kOhm, at least 0.144 V across each tail sink
+   * - Case
+     - noise (uV)
+     - HD3 (dBc)
+     - PSRR (dB)
+     - PM ota / cm / bias (deg)
+     - start-up (us)
+     - gm2 ratio
+     - ota1 gain (dB)
+     - mean
+     - x1, x2 (V a side)
+   * - slow_cold
+     - 2.11
+     - -85.0
+     - 67.2
+     - 78.4 / 81.9 / 78.0
+     - 4.7
+     - 0.973
+     - 74.4
+     - 0.492
+     - 0.120, 0.073
+   * - fast_hot at 1.62 V
+     - 2.59
+     - -90.2
+     - 67.9
+     - 67.1 / 68.3 / 68.6
+     - 1.6
+     - 0.998
+     - 69.4 (missed)
+     - 0.508
+     - 0.205, 0.121
+   * - lowest R x C (ff, low R and C, -40 C, 1.62 V)
+     - 2.05
+     - -84.9
+     - 67.9
+     - 68.8 / 70.2 / 73.9
+     - 3.4
+     - 0.979
+     - 74.3
+     - 0.500
+     - 0.299, 0.174
+   * - ss, low R and C, -40 C, 1.62 V
+     - 2.05
+     - -84.7
+     - 67.1
+     - 70.5 / 74.0 / 76.0
+     - no value
+     - 0.977
+     - 74.5
+     - 0.500
+     - 0.302, 0.169
+   * - ff, high R and C, 85 C, 1.98 V
+     - 2.67
+     - -98.4
+     - 68.8
+     - 74.9 / 77.7 / 70.3
+     - 1.1
+     - 0.998
+     - 71.9
+     - 0.500
+     - 0.131, 0.076
+   * - highest R x C (ss, high R and C, 85 C, 1.62 V)
+     - 2.62
+     - -97.3
+     - 67.7
+     - 75.5 / 79.1 / 72.9
+     - 3.7
+     - 0.997
+     - 74.6
+     - 0.500
+     - 0.103, 0.072
 
-The last case lies outside the HD3 row, which is set at -6 dBFS, so it is a
-record of the stage at 0.8 V and 120% rather than a miss. The tail sinks keep
-at least 0.144 V across them there, above the 0.1 V that their sizing puts at
-the edge of saturation. Passive corners against
-transistor corners (for example ss transistors with low resistors and
-capacitors) were not run.
+The offset sigma over 30 mismatch samples is 1.08 mV at slow_cold and 1.55 mV
+at fast_hot (1.32 mV at tt in CI). At about 0.016 of bitstream mean a
+millivolt at +50 mV, a 3-sigma part at fast_hot reads near 0.425 or 0.575
+against the row's 0.47 to 0.53, which is judged without mismatch.
+
+Two cases miss. At fast_hot with 1.62 V, ota1's gain with x1 held at 0.35 V a
+side is 69.4 dB against the project's 70 dB, while the loop there reaches only
+0.21 V a side; the case is kept as the row
+``ota1_gain_at_swing_fast_low_supply`` and listed as open. At ss with low
+resistors and capacitors, the start-up bench's operating point at full supply
+settled in the constant-gm core's zero-current state (a tail target of
+0.38 mV), so it gives no time; in the same ramp Iref came within 0.46% of
+VREF/Rref, and the other benches at that case found the core running. It is
+listed as open. The earlier runs of the first cut (fast_hot at 1.62 V, and the
+0.8 V common mode with a 120% input at slow_cold, -77.0 dBc with each tail sink
+above 0.144 V) were made on the old scaling and were not repeated.

@@ -93,7 +93,7 @@ row says so and the item stands in ``signoff/pending``.
      - The ideal loop's SQNR at the highest R x C is near 85 dB, which leaves little for noise and distortion.
      - moderate
      - No change required. The rescaling keeps the loop's coefficients, and the fit script pools four tone phases, because one record scatters by about 1 dB.
-     - ``test_sqnr_every_case``; the fit script's SQNR at the highest R x C (85.7 dB with the drawn compensation taps and the summer's lag)
+     - ``test_sqnr_every_case``; the fit script's SQNR at the highest R x C (84.8 dB over four phases with the drawn compensation taps and the summer's lag, against 85.4 dB for the first cut's scaling in the same estimator)
    * - V5
      - Total power was 244.8 uW of 250 uW, so current could not be added for V3.
      - moderate
