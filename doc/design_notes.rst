@@ -276,18 +276,19 @@ Bitstream mean bias
   +0.508 and -0.500 at tt, and +0.500 at slow_cold and fast_hot.
 
 Run times
-  One loop transient of 324 cycles took 782 s of analysis at tt in the last
-  clean-clone CI run (412 s to 810 s over the ten loop runs, with up to eight
-  other simulations and the crossing runs on the same 8 cores). With the
-  extracted array and the default reltol it took 3.5 minutes of wall time at
-  tt alone, against 3.1 minutes for the schematic array, and reltol = 1e-4
-  roughly doubles that, so the loop transient is now above the 160 s to 210 s
-  that the model's plan of work assumed (listed in ``signoff/pending``).
-  The whole ``bash .ci/run`` in a clean clone with an empty HOME took 23.3
-  minutes of wall time (116 minutes of CPU): the project's tests 66 s, the
-  spec check of ``signoff/sabrereadout.toml`` 1306 s, its start-up fault 8 s,
-  and the whole of ``signoff/dac_array.toml`` (DRC, LVS, extraction, its row
-  and its layout fault) about 20 s.
+  One loop transient of 324 cycles took 462 s of analysis at tt in the last
+  clean-clone CI run (380 s to 509 s over its ten loop runs, with the other
+  simulations sharing 8 cores). With the extracted array and the default
+  reltol it took 3.5 minutes of wall time at tt alone, against 3.1 minutes
+  for the schematic array, and reltol = 1e-4 roughly doubles that, so the
+  loop transient is now above the 160 s to 210 s that the model's plan of work
+  assumed (listed in ``signoff/pending``). The whole ``bash .ci/run`` in a
+  clean clone with an empty HOME took 16.6 minutes of wall time (91 minutes
+  of CPU): the project's tests 48 s, the spec check of
+  ``signoff/sabrereadout.toml`` 921 s, its start-up fault 9 s, and the whole
+  of ``signoff/dac_array.toml`` (DRC, LVS, extraction, its row and its layout
+  fault) about 20 s. An earlier clean-clone run made while the crossing runs
+  shared the machine took 23.3 minutes.
 
 Crossing runs
 -------------
