@@ -5,7 +5,7 @@
 .param period={1/512k}
 
 * the strongarm regenerates in about 0.2 ns at fast_hot, which steps at the default reltol skip
-* over, so decisions of up to 40 mV came out wrong there
+* over, so decisions of up to 66 mV came out wrong in the loop there
 .option reltol=1e-4
 .param vcm_in=0.9
 
