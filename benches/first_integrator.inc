@@ -8,8 +8,10 @@ xbias VREF ib_gm ib_ota ib_gm2 iref vcm vcmvg VDD 0 bias
 Rinp inp_source INP 1k
 Rinn inn_source INN 1k
 
-* first integrator
-xgm INP INN vgp vgn vcmvg ib_gm VDD 0 gm_input
+* first integrator; the 0 V sources read the transconductor's output current
+xgm INP INN gmp gmn vcmvg ib_gm VDD 0 gm_input
+Vgmp gmp vgp 0
+Vgmn gmn vgn 0
 xota vgp vgn x1p x1n vcm ib_ota VDD 0 ota1
 
 * dac held at the reset pattern q = 1, 0, 1, 0

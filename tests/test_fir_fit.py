@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import re
 import subprocess
@@ -27,9 +29,16 @@ def result(design):
 
 
 @pytest.fixture(scope="module")
-def printed():
-    run = subprocess.run([sys.executable, str(ROOT / "design" / "fir_fit.py"), str(DESIGN)], capture_output=True, text=True, check=True)
-    return run.stdout
+def printed(result):
+    # the command's own printing, fed the report that the result fixture has already made
+    real_report, output = fir_fit.report, io.StringIO()
+    fir_fit.report = lambda design: result
+    try:
+        with contextlib.redirect_stdout(output):
+            assert not fir_fit.main([str(DESIGN)])
+    finally:
+        fir_fit.report = real_report
+    return output.getvalue()
 
 
 def value(text, name):
