@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/sabrereadout.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build deps fit loop test pytest signoff pending clean
+.PHONY: all build deps fit loop test pytest signoff pending clean model-sweep datasheet-plots
 
 all: loop
 
@@ -15,9 +15,18 @@ loop: build
 	signoff sim $(SIGNOFF_CONFIG) loop --corner tt
 
 deps:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
 
-test: deps build pytest signoff pending
+# each stage's wall time is printed, so that a CI log records it
+STAGE = @start=$$(date +%s); $(MAKE) --no-print-directory $(1); status=$$?; \
+	echo "stage $(1): $$(( $$(date +%s) - start )) s"; exit $$status
+
+test:
+	$(call STAGE,deps)
+	$(call STAGE,build)
+	$(call STAGE,pytest)
+	$(call STAGE,signoff)
+	$(call STAGE,pending)
 
 pytest: deps
 	$(PYTHON) -m pytest -q tests
@@ -74,3 +83,20 @@ crossings: build
 	-signoff sim $(SIGNOFF_CONFIG) offset --corner slow_cold --at temp=-40 --samples 30 --out $(CROSSINGS)/offset_slow_cold > $(CROSSINGS)/offset_slow_cold.log
 	-signoff sim $(SIGNOFF_CONFIG) offset --corner fast_hot --at temp=85 --samples 30 --out $(CROSSINGS)/offset_fast_hot > $(CROSSINGS)/offset_fast_hot.log
 	grep -h -E '^row ' $(CROSSINGS)/*.log
+
+# the model at the worst case, the highest R x C (slow_cold at 85 C), from its own block runs;
+# the sweep records every amplitude in doc/, those that overload too
+WORST := build/worst
+WORST_RUN := $(WORST)/spec/model_extreme/slow_cold_temp_85.0
+
+$(WORST_RUN)/parameters_mismatch.json: build
+	rm -rf $(WORST)
+	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner slow_cold --at temp=85 --out $(WORST) > build/worst.log
+	test -s $@
+
+model-sweep: deps $(WORST_RUN)/parameters_mismatch.json
+	cd model && $(PYTHON) sweep.py --parameters ../$(WORST_RUN)/parameters_mismatch.json --step 2 --out ../doc/model_sweep.csv
+
+# the datasheet's curves from those runs and the drawn array
+datasheet-plots: model-sweep layout-png
+	cd model && $(PYTHON) plots.py ../$(WORST_RUN) ../doc/model_sweep.csv ../doc

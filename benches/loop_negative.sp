@@ -3,7 +3,8 @@ sabrereadout loop, -50 mV dc input
 .include loop_circuit.inc
 
 * 4 reset cycles, 64 settling cycles, 256 measured cycles
-.tran 2n {324*period+0.4u} 0 20n
+* a 100 ns step cap gave the same 256 bits as 20 ns at fast_hot, in a fifth less time
+.tran 2n {324*period+0.4u} 0 100n
 .save v(BS) v(xdut.q1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 
 .meas tran bs_average avg v(BS) from={68*period} to={324*period}

@@ -276,19 +276,115 @@ Bitstream mean bias
   +0.508 and -0.500 at tt, and +0.500 at slow_cold and fast_hot.
 
 Run times
-  One loop transient of 324 cycles took 462 s of analysis at tt in the last
-  clean-clone CI run (380 s to 509 s over its ten loop runs, with the other
-  simulations sharing 8 cores). With the extracted array and the default
-  reltol it took 3.5 minutes of wall time at tt alone, against 3.1 minutes
-  for the schematic array, and reltol = 1e-4 roughly doubles that, so the
-  loop transient is now above the 160 s to 210 s that the model's plan of work
-  assumed (listed in ``signoff/pending``). The whole ``bash .ci/run`` in a
-  clean clone with an empty HOME took 16.6 minutes of wall time (91 minutes
-  of CPU): the project's tests 48 s, the spec check of
-  ``signoff/sabrereadout.toml`` 921 s, its start-up fault 9 s, and the whole
-  of ``signoff/dac_array.toml`` (DRC, LVS, extraction, its row and its layout
-  fault) about 20 s. An earlier clean-clone run made while the crossing runs
-  shared the machine took 23.3 minutes.
+  Clean-clone runs of ``bash .ci/run`` with an empty HOME on 8 cores, each
+  stage as ``make test`` prints it:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Tree
+       - tests
+       - ``signoff run`` (spec check, faults)
+       - whole run
+       - CPU
+     * - model with three loops at once in each model bench
+       - 54 s
+       - 2007 s (1892 s, 100 s)
+       - 34.4 min
+       - 215 min
+     * - rows that need loops first, trtol = 20
+       - 61 s
+       - 1762 s (1652 s, 96 s)
+       - 30.5 min
+       - 192 min
+     * - block runs at once, -50 mV swings from the model bench, trtol = 20
+       - 39 s
+       - 1438 s (1356 s, 69 s)
+       - 24.7 min
+       - 163 min
+     * - the same at the default trtol
+       - 40 s
+       - 1960 s (1875 s, 70 s)
+       - 33.4 min
+       - 223 min
+     * - the model bench's loops one after another (this tree)
+       - 33 s
+       - 1842 s (1757 s, 70 s)
+       - 31.3 min
+       - 174 min
+
+  The loop transients dominate. A loop run of 324 cycles takes about 300 s
+  of analysis when few runs share the machine, and 1000 s to 1150 s while
+  the model benches' loops and block runs oversubscribe the 8 cores, which
+  also raises the CPU time of the whole run. The 160 s to 210 s of the
+  model's plan of work is not reached (listed in ``signoff/pending``). The
+  DAC array's configuration (DRC, LVS, extraction, its row and its layout
+  fault) takes about 20 s.
+
+Loop step cap
+  Cause: with reltol = 1e-4 the loop transient spends most of its time in
+  device evaluation at four to five Newton iterations a point, and a 20 ns
+  step cap forced points where nothing moves.
+  Fix: a 100 ns cap. At fast_hot the whole 324-cycle run gave the same 256
+  bits with either cap, and a 40-period run took 35.5 s against 45.4 s. The
+  KLU solver gave no useful gain. The power bench keeps its 20 ns cap, since
+  its run is short.
+
+CI time with the model's loops
+  Cause: with the model's nine transistor loops the first clean-clone CI run
+  took 34.4 minutes (spec check 1892 s, 215 minutes of CPU), over the 30
+  minutes that CI aims at. The rows are run in the order of the
+  configuration, so the loop runs of the project's rows at the extremes of
+  R x C started last, and the model bench's block runs, one deck after
+  another, held back the fault run and the row at the highest R x C.
+  Fix: the project's rows that need loop transients come first, the model's
+  block runs go all at once (the Gm's DC sweep in its own deck, so that the
+  hd3 transient carries one circuit), and the rows on the -50 mV swings at the
+  corners read the model bench's -50 mV loop, which is the loop_negative deck,
+  so that loop_negative runs only at tt and at the two R x C extremes. The
+  model bench at the highest R x C then takes 57 s against 142 s.
+  trtol = 20 was tried as well. In decks that run the transient from their
+  control block it gave the same bits as the default at tt, at fast_hot and
+  at the lowest R x C in a fifth less time, and at slow_cold one decision
+  with y at -0.88 mV came out the other way. In the benches as the sign-off
+  runs them it moved the mean at fast_hot from 0.49999 to 0.49218 and x1's
+  peak there from 0.208 V to 0.255 V, the corner where the comparator needs
+  reltol = 1e-4, so it was taken out again.
+
+Model
+-----
+
+HD3 of the Gm against its transient
+  Cause: the first block run fitted the Gm's polynomial to the current in the
+  150 kOhm resistors of the hd3 bench's circuit at DC. There ota1 must hold
+  0.64 V a side at 60 mV, and its lower gain at that swing puts a distorted
+  error on the virtual grounds, which the Gm's output conductance turns into
+  current. The fit gave -86.6 dBc at -6 dBFS and tt, against -92.7 dBc in x1
+  and -90.5 dBc in the Gm's output current of the 1 kHz transient. A transient
+  at 100 Hz gave -87.3 dBc, so the difference is the test circuit's, and the
+  loop itself never takes x1 past 0.3 V a side.
+  Fix: the block run sweeps a second gm_input, with its own bias, whose
+  outputs are held at the virtual grounds' operating point, and the bench
+  compares the model's HD3 with the Gm's output current in the transient
+  (0 V sources in series with the Gm's outputs in the first integrator's
+  shared circuit). At tt the two are -89.4 dBc and -90.5 dBc.
+
+Noise fit with flicker noise alone
+  Cause: with the tail sinks of the model fault, flicker noise rules the
+  whole band and falls faster than 1/f, and the unbounded least-squares fit
+  of white plus 1/f gave a negative white term, so the model bench stopped.
+  Fix: a non-negative least-squares fit. The sequence is scaled to the
+  ``.noise`` figure over the band in every case, so the fit sets only the
+  shape.
+
+Model fault
+  Cause: reversed compensation taps move the model's SNDR by about 1 dB, and
+  a first try with both tail sinks at l = 1 (a tenth of their area) moved the
+  virtual grounds to 0.39 V and Gm to 2.5 uS, a circuit that no longer works
+  at all.
+  Fix: both tail sinks at w = 10 (a tenth of their width and area). At the
+  highest R x C the model's SNDR falls from 80.5 dB to 65.5 dB with 7.0 uV of
+  input noise and the virtual grounds at 1.46 V.
 
 Crossing runs
 -------------
@@ -375,9 +471,10 @@ least of its three loops, and the loop figures are at +50 mV.
      - 0.103, 0.072
 
 The offset sigma over 30 mismatch samples is 1.08 mV at slow_cold and 1.55 mV
-at fast_hot (1.32 mV at tt in CI). At about 0.016 of bitstream mean a
-millivolt at +50 mV, a 3-sigma part at fast_hot reads near 0.425 or 0.575
-against the row's 0.47 to 0.53, which is judged without mismatch.
+at fast_hot (1.32 mV at tt in CI). With a full scale of 100 mV the bitstream
+mean moves by 0.01 a millivolt of offset, so a 3-sigma part at fast_hot
+(4.65 mV) reads near 0.453 or 0.547 at +50 mV against the row's 0.47 to 0.53,
+which is judged without mismatch.
 
 Two cases miss. At fast_hot with 1.62 V, ota1's gain with x1 held at 0.35 V a
 side is 69.4 dB against the project's 70 dB, while the loop there reaches only

@@ -6,7 +6,7 @@ specification and the kit's model files, with hand calculation and small
 behavioural loop models. A second reading of the architecture added case S1.
 The first cut was then reviewed against its own runs (cases V1 to V7), the
 plan of work for the corners, the layout and the model was reviewed (W1 to
-W5, of which W2 and W4 bear on the present design), and the rescaling of the
+W5), and the rescaling of the
 loop that mends V3 was given to a reviewer with no part in it before it was
 built (N1 to N6). That reviewer worked from the specification, the
 architecture and the proposed values, with scratch runs of the kit's models
@@ -109,6 +109,21 @@ row says so and the item stands in ``signoff/pending``.
      - minor
      - No change required, since the row is judged without mismatch. The offset is recorded at slow_cold and fast_hot.
      - crossing runs in the design notes
+   * - W1
+     - The loop rows, the R x C rows, the model's three loops at each corner, three more for a model row at the highest R x C and a model fault rerun at each corner make about 27 loop transients, near 30 minutes of CI on 8 cores.
+     - serious
+     - A second model bench (``model_extreme``) runs the block runs and the model without transistor loops and serves the row at the highest R x C, and the model fault is aimed at that one-point row. The loop transient runs with a 100 ns step cap, which gives the same bits in a fifth less time, the model's block runs go all at once, the rows that need loop transients are run first, and the -50 mV swing rows at the corners read the model bench's own -50 mV loop, so 17 loop transients remain.
+     - each stage's time in the CI log (``make test`` prints it), recorded in the design notes (run times)
+   * - W3
+     - Reversed compensation taps move the model's SNDR by about 1 dB, so such a fault is caught only by chance.
+     - serious
+     - The model fault draws both tail sinks of the input transconductor at a tenth of their width and area. At the highest R x C the block runs then give 7.0 uV of input noise against 2.6 uV, the virtual grounds move from 0.97 V to 1.46 V and the Gm's HD3 rises to -68 dBc, and the model's SNDR falls from 80.5 dB to 65.5 dB.
+     - fault ``gm_tail_sinks_tenth_area`` on row ``sndr_highest_rc``
+   * - W5
+     - White noise in a 65536-sample record scatters an SNR estimate by 0.6 dB rms, so a 0.5 dB known-answer test of a correct SNDR function fails often.
+     - moderate
+     - The test's noise has equal-amplitude bins at seeded random phases, so its in-band power is known exactly. The ideal model is compared with the fit script's loop on the same stepper.
+     - ``tests/test_model.py``
    * - W2
      - No row read the loop's swings, and the DC mean stays near 0.5 while x2 clips.
      - serious

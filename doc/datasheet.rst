@@ -1,0 +1,290 @@
+Sabrereadout datasheet
+======================
+
+Sabrereadout is the readout channel of a SKY130 sensor chip. It is a
+second-order continuous-time delta-sigma modulator with a one-bit quantiser
+and a four-tap FIR DAC in its feedback, clocked at 512 kHz. It converts a
+differential input of 100 mV peak full scale at a 0.9 V common mode in a
+10 Hz to 1 kHz band into a bitstream, whose mean is the input over full
+scale. The sensor sees only gates. The DAC's full scale is set by VREF across
+a resistor matched to the input Gm's degeneration, so full scale tracks Gm
+over process and temperature.
+
+Block diagram
+-------------
+
+::
+
+    INP ─┐              vgp/vgn               x1                   x2
+    INN ─┴─► gm_input ───────► ota1 (C1) ─────┬──► gm2 (C2) ───────┐
+                 ▲                  ▲          │                    │
+                 │ vgcm loop        │ main     └── Ra ──► y ◄── Rb ─┘
+                 │                  │ taps              ▲   │
+    VREF ─► bias ┴──► dac_array ──► dac_switches ─ comp ┘   ▼
+                                        ▲          taps  comparator ◄── CLK rise
+                                        │                     │ SR latch
+                                        └── q, qb ◄── delay_chain ◄── CLK fall, RST_N
+                                                          BS ◄┘
+
+The first integrator is a degenerated nfet_01v8_lvt Gm with split tail sinks
+into the virtual grounds of a two-stage Miller OTA with 60 pF MIM capacitors.
+The second is a Gm-C stage (3.2 uS into 76 pF) with a native input pair. Both
+outputs meet at a resistive summing node ahead of a StrongARM comparator with
+an SR latch. The comparator decides on the rising clock edge, and the delay
+chain shifts on the falling edge. Its four flops drive the main taps into the
+virtual grounds and the compensation taps into the summing node, so that the
+loop gain in z equals that of the NRZ design.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 60
+
+   * - Pin
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - 1.62 V to 1.98 V
+   * - VSS
+     - ground
+     -
+   * - INP, INN
+     - analog in
+     - differential input at a 0.9 V common mode, 100 mV differential peak full scale; MOS gates only
+   * - VREF
+     - analog in
+     - 0.9 V reference from the bench; a MOS gate, which sets the DAC unit current across the internal Rref
+   * - CLK
+     - digital in
+     - 512 kHz clock; rising edge for the comparator, falling edge for the delay chain
+   * - RST_N
+     - digital in
+     - active low; holds the delay chain at q = 0101 (newest bit first), which gives zero DAC output
+   * - BS
+     - digital out
+     - bitstream, the chain's newest bit, valid after each falling edge; 1 stands for +full scale
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 10
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - Clock frequency
+     -
+     - 512
+     -
+     - kHz
+   * - VREF
+     -
+     - 0.9
+     -
+     - V
+   * - Input common mode
+     -
+     - 0.9
+     -
+     - V
+   * - Input, differential peak
+     - -100
+     -
+     - 100
+     - mV
+   * - Source resistance, each input (as in the benches)
+     -
+     - 1
+     -
+     - kOhm
+
+The corners are tt (1.8 V, 27 C), slow_cold (ss, high R and C, 1.62 V,
+-40 C) and fast_hot (ff, low R and C, 1.98 V, 85 C). The highest R x C is
+slow_cold at 85 C and the lowest is fast_hot at -40 C and 1.62 V.
+
+Electrical characteristics
+--------------------------
+
+Every figure is the worst over the three corners, the project's rows at the
+lowest and highest R x C, and the mismatch samples that the row names. The
+figures come from ``signoff run signoff/sabrereadout.toml`` and
+``signoff run signoff/dac_array.toml`` in the clean-clone CI run of this
+release (spec/table.md of each run, 2026-12-23). The model rows use the model's own
+block runs at the same corner, with the extracted DAC array. The crossing
+runs of the design notes add the cases that no row reaches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 30 20
+
+   * - Parameter
+     - Limit
+     - Worst case
+     - Source
+   * - SNDR, 257.8 Hz tone at -6 dBFS, 10 Hz to 1 kHz, 1 ns rms clock jitter
+     - at least 75 dB
+     - 80.15 dB at slow_cold; 80.47 dB at the highest R x C
+     - model from block runs at each corner
+   * - SNDR, same conditions, stretch goal
+     - at least 80 dB
+     - 80.15 dB at slow_cold
+     - model
+   * - Input-referred noise, 10 Hz to 1 kHz
+     - at most 3.5 uV rms
+     - 2.64 uV at fast_hot; 2.62 uV at the highest R x C
+     - schematic + extracted array, .noise (an estimate)
+   * - HD3 of the input Gm driving ota1, -6 dBFS at 1 kHz
+     - at most -80 dBc
+     - -85.0 dBc at slow_cold
+     - schematic + extracted array
+   * - Differential PSRR of the first integrator at 1 kHz, 20 mismatch samples a corner
+     - at least 60 dB
+     - 67.2 dB at slow_cold, sample 7
+     - schematic + extracted array
+   * - Input offset sigma, untrimmed, 30 mismatch samples
+     - at most 2.5 mV
+     - 1.32 mV at tt
+     - schematic + extracted array
+   * - Bitstream mean, +50 mV DC, 256 cycles after 64
+     - 0.47 to 0.53
+     - 0.492 at slow_cold; 0.500 at both R x C extremes
+     - schematic + extracted array
+   * - Bitstream mean, -50 mV DC, same window
+     - -0.53 to -0.47
+     - -0.500 at tt
+     - schematic + extracted array
+   * - Total power at tt
+     - at most 250 uW
+     - 244.8 uW
+     - schematic + extracted array
+   * - Model against transistors, bitstream mean at -50, +10 and +50 mV
+     - at most 0.02
+     - 0.0078 at tt (+50 mV)
+     - model against schematic + extracted array
+   * - Model's HD3 against the Gm's output current in the hd3 circuit's transient
+     - at most 2 dB
+     - 1.09 dB at tt
+     - model against schematic + extracted array
+   * - Phase margin, first integrator
+     - at least 60 deg
+     - 66.9 deg at fast_hot
+     - schematic + extracted array
+   * - Phase margin, common-mode loops (vgcm, ota1, gm2)
+     - at least 45 deg
+     - 68.6 deg at fast_hot
+     - schematic
+   * - Phase margin, bias regulation loop
+     - at least 45 deg
+     - 68.0 deg at fast_hot
+     - schematic
+   * - Start-up, Iref within 1% after a 10 us supply ramp
+     - at most 50 us
+     - 4.67 us at slow_cold
+     - schematic
+   * - Peak x1 a side at +-50 mV DC
+     - at most 0.35 V
+     - 0.299 V at the lowest R x C
+     - schematic + extracted array
+   * - Peak x2 a side at +-50 mV DC
+     - at most 0.35 V
+     - 0.174 V at the lowest R x C
+     - schematic + extracted array
+   * - gm2's Gm at +-0.35 V a side over its Gm at zero
+     - at least 0.97
+     - 0.973 at slow_cold
+     - schematic
+   * - ota1's DC gain with x1 at +-0.35 V a side
+     - at least 70 dB
+     - 71.6 dB at fast_hot; 69.4 dB at fast_hot with 1.62 V (open)
+     - schematic
+   * - DAC main full scale over Iref
+     - 0.5690 to 0.5747
+     - 0.5744 at fast_hot
+     - extracted array
+   * - Delay chain against its reference model, RTL and gate-level netlist
+     - at least 1000 cycles, no mismatch
+     - 2000 cycles, 0 mismatches, 0 unknown outputs after reset
+     - Icarus
+   * - Delay chain after routing, slow and fast Liberty corners with a 5% derate
+     - no negative slack, no violation
+     - setup 868.1 ns, hold 0.246 ns, 0 violations
+     - stock OpenROAD flow
+
+The model's HD3 lies within 1.09 dB of the transistors' at the corners and
+within 1.14 dB at the highest R x C, where its in-band noise is 2.62 uV. The SNDR record holds 120 noise bins in the
+band, and a pure tone through the same window reads at least 45.8 dB above the
+model's SNDR. Jitter of 1 ns rms is drawn on every DAC edge.
+
+
+Typical curves
+--------------
+
+.. figure:: spectrum_highest_rc.png
+
+   Bitstream spectrum from the model at the highest R x C (slow_cold at
+   85 C) with its own block runs and one mismatch draw of the DAC taps, one
+   record of 65536 samples, Blackman window, 257.8 Hz at -6 dBFS with 1 ns rms
+   clock jitter. Made by ``model/plots.py`` (``make datasheet-plots``).
+
+.. figure:: sndr_against_amplitude.png
+
+   SNDR against input amplitude over 10 Hz to 1 kHz from the model at the same
+   case, four records pooled at each level, as recorded in
+   ``doc/model_sweep.csv``. The Gm's polynomial is fitted over +-60 mV
+   (-4.4 dBFS), and the model holds the input at that edge beyond it, so the
+   three points above (crosses) say nothing about the circuit. Made by
+   ``model/sweep.py`` and ``model/plots.py`` (``make datasheet-plots``).
+
+.. figure:: noise_density.png
+
+   Input-referred noise density of the first integrator with its DAC from
+   ``.noise`` on the schematic at the same case, and the white plus 1/f fit
+   that the model draws its noise sequence from. Made by ``model/plots.py``
+   (``make datasheet-plots``).
+
+.. figure:: dac_array_layout.png
+
+   DAC unit array as drawn by ``layout/dac_array.tcl``, picture made by
+   ``layout/png.py`` (``make layout-png``).
+
+Offset and the bitstream mean
+-----------------------------
+
+The offset is not trimmed. With a full scale of 100 mV the bitstream mean
+moves by 0.01 for each millivolt of offset. The offset sigma over 30
+mismatch samples is 1.32 mV at tt, 1.08 mV at slow_cold and 1.55 mV at
+fast_hot, so a 3-sigma part at fast_hot (4.65 mV) reads near 0.453 or 0.547
+for +50 mV. The bitstream mean rows are judged without mismatch.
+
+Open items
+----------
+
+Two cases stay open, with their figures in ``signoff/pending``.
+
+- ota1's DC gain with x1 held at 0.35 V a side is 69.4 dB at fast_hot with
+  1.62 V against the project's 70 dB. The loop there reaches only 0.21 V a
+  side, and no attempt to mend ota1 is recorded yet.
+- At ss with low resistors and capacitors (-40 C, 1.62 V) the start-up
+  bench's operating point settles in the constant-gm core's zero-current
+  state, so it gives no start-up time. This crossing is not one of the
+  corners, and the other benches there found the core running.
+
+One loop transient takes longer in CI than the plan of work assumed (design
+notes, run times), which is listed too.

@@ -38,17 +38,23 @@ The layout picture is made from the built GDS by `make layout-png` (`layout/png.
 
 ## Results
 
-The figures below come from one `bash .ci/run` in a clean clone (`make test`,
-`signoff run` on both configurations). Every bench that holds the DAC array
-runs its extracted netlist (Magic, capacitance only), and every other block
-is simulated at transistor level from its schematic with estimated wire
-loads, so the source column says "schematic + extracted array". Each figure is
-the worst over the corners, the project's rows at the extremes of R x C and
-the mismatch samples that the row names. The crossing runs of the design
-notes (crossing runs) add the cases that no row reaches.
+The figures below come from the clean-clone run of `bash .ci/run` on this
+tree (2026-12-23), with the extracted DAC array in every bench that holds
+it; each stage's time is recorded in the design notes (run times). Every other block is simulated at transistor
+level from its schematic with estimated wire loads, so the source column says
+"schematic + extracted array". The model rows come from the model with its
+own block runs at each corner. Each figure is the worst over the corners, the
+project's rows at the extremes of R x C and the mismatch samples that the row
+names. The crossing runs of the design notes add the cases that no row
+reaches. `doc/datasheet.rst` gives the full table with its curves.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
+| SNDR, -6 dBFS at 257.8 Hz, 10 Hz to 1 kHz, 1 ns rms jitter | at least 75 dB | 80.15 dB | slow_cold | model | met |
+| SNDR at the highest R x C (project row) | at least 75 dB | 80.47 dB | slow_cold at 85 C | model | met |
+| SNDR, stretch goal | at least 80 dB | 80.15 dB | slow_cold | model | met |
+| model against transistors, bitstream mean at -50, +10, +50 mV | at most 0.02 | 0.0078 | tt, +50 mV | model against schematic + extracted array | met |
+| model's HD3 against the Gm's current in the hd3 circuit (project row) | at most 2 dB | 1.09 dB | tt | model against schematic + extracted array | met |
 | bitstream mean at +50 mV | 0.47 to 0.53 | 0.492 | slow_cold | schematic + extracted array | met |
 | bitstream mean at +50 mV, lowest and highest R x C | 0.47 to 0.53 | 0.500 | both | schematic + extracted array | met |
 | bitstream mean at -50 mV | -0.53 to -0.47 | -0.500 | tt | schematic + extracted array | met |
@@ -58,23 +64,29 @@ notes (crossing runs) add the cases that no row reaches.
 | offset sigma, 30 mismatch samples | at most 2.5 mV | 1.32 mV | tt | schematic + extracted array | met |
 | total power | at most 250 uW | 244.8 uW | tt | schematic + extracted array | met |
 | phase margin, first integrator | at least 60 deg | 66.9 deg | fast_hot | schematic + extracted array | met |
-| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 68.6 deg | fast_hot | schematic + extracted array | met |
-| phase margin, bias regulation loop | at least 45 deg | 68.0 deg | fast_hot | schematic + extracted array | met |
-| start-up time after a 10 us ramp | at most 50 us | 4.7 us | slow_cold | schematic + extracted array | met |
-| peak x1 a side, +-50 mV (project rows) | at most 0.35 V | 0.299 V | lowest R x C, -50 mV | schematic + extracted array | met |
+| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 68.6 deg | fast_hot | schematic | met |
+| phase margin, bias regulation loop | at least 45 deg | 68.0 deg | fast_hot | schematic | met |
+| start-up time after a 10 us ramp | at most 50 us | 4.67 us | slow_cold | schematic | met |
+| peak x1 a side, +-50 mV (project rows) | at most 0.35 V | 0.299 V | lowest R x C, +50 mV | schematic + extracted array | met |
 | peak x2 a side, +-50 mV (project rows) | at most 0.35 V | 0.174 V | lowest R x C, +50 mV | schematic + extracted array | met |
 | gm2 Gm at +-0.35 V a side over Gm at zero (project rows) | at least 0.97 | 0.973 | slow_cold | schematic | met |
 | ota1 gain with x1 at +-0.35 V a side (project rows) | at least 70 dB | 71.6 dB | fast_hot | schematic | met at the corners; 69.4 dB at fast_hot with 1.62 V, open |
 | DAC array main full scale over Iref (`signoff/dac_array.toml`) | 0.5690 to 0.5747 | 0.5744 | fast_hot | extracted array | met, DRC and LVS clean |
-| SNDR, -6 dBFS, 1 ns rms jitter | at least 75 dB | | | model | not built |
-| model against transistors | at most 0.02 | | | model | not built |
+| delay chain against its reference model (RTL and gate-level) | at least 1000 cycles, no mismatch, no unknown after reset | 2000 cycles, 0, 0 | | Icarus | met |
+| delay chain after the stock OpenROAD flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 868.1 ns, hold 0.246 ns, 0 violations | hold at the fast corner | routed layout | met |
+
+Four planted faults are each caught: the start-up device left out of the
+bias (row `startup`), both tail sinks of the input Gm at a tenth of their
+width (row `sndr_highest_rc`, the model's SNDR falls to 65.5 dB), the delay
+chain's reset pattern typed in the wrong order (row `logic_failures`) and a
+reference unit of the drawn DAC array strapped to main tap 0 (LVS of
+`signoff/dac_array.toml`).
 
 The fit script's behavioural loop (`make fit`), with R and C scaled apart,
 gives an SQNR of 84.8 dB at the highest R x C and peak swings of 0.34 V (x1)
 and 0.19 V (x2) a side at the lowest R x C for a -6 dBFS tone.
 
-The full list of rows that are not met yet, and of parts not built yet, is
-`signoff/pending`.
+The full list of rows that are not met yet is `signoff/pending`.
 
 ## Set-up and use
 
@@ -91,20 +103,26 @@ item is on the pending list.
 | `make layout` | draws the DAC array with Magic into `build/dac_array.gds` |
 | `make layout-png` | makes `doc/dac_array_layout.png` from the built GDS with KLayout |
 | `make crossings` | runs the block benches and the loop once at the crossings of the corners, outside CI (about 50 minutes on 8 cores) |
+| `make model-sweep` | runs the model's block runs at the highest R x C and records SNDR against input amplitude from -80 dBFS to 0 dBFS in `doc/model_sweep.csv` |
+| `make datasheet-plots` | makes the datasheet's curves in `doc/` from the sweep, the same block runs and the built GDS |
 
-`make test` installs numpy, scipy and pytest with pip first. Magic and
-KLayout are needed for the layout. CI runs
-`bash .ci/run`, which checks for the tools and then runs `make test`.
+`make test` installs numpy, scipy, pytest and matplotlib with pip first.
+Magic and KLayout are needed for the layout, Icarus Verilog for the logic
+bench, and OpenROAD with the kit's stock flow (`$FLOW_HOME`) for the delay
+chain's flow. CI runs `bash .ci/run`, which checks for the tools and then runs
+`make test`, printing each stage's time.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `design/` | one SPICE subcircuit a block, the top cell `sabrereadout`, the fit script and its inputs |
-| `rtl/` | the delay chain in SystemVerilog, its Yosys script and the SPICE netlist generator |
+| `rtl/` | the delay chain in SystemVerilog, its Yosys script, the SPICE netlist generator, and its testbench with a reference model in `rtl/tb/` |
+| `model/` | the behavioural model of the loop, its block-run decks, the model bench, the amplitude sweep and the datasheet's plots |
+| `flow/` | the script and configuration that take the delay chain through the stock OpenROAD flow |
 | `benches/` | ngspice testbenches, one for each row of the sign-off configuration |
 | `layout/` | the Magic script of the DAC array and the script of its picture |
 | `signoff/` | the sign-off configurations (the modulator, and the DAC array alone), the locked limits and the pending list |
 | `crossings/` | configurations of the two crossings that no locked corner reaches (ss with low R and C, ff with high R and C) |
 | `tests/` | tests of the project's own scripts, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
-| `doc/` | design review, design notes, the layout picture |
+| `doc/` | datasheet, design review, design notes, the model's sweep and the datasheet's pictures |
