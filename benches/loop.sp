@@ -3,7 +3,7 @@ sabrereadout loop, +50 mV dc input
 .include loop_circuit.inc
 
 * 4 reset cycles, 64 settling cycles, 256 measured cycles
-* a 100 ns step cap gave the same 256 bits as 20 ns at fast_hot, in a fifth less time
+* a 100 ns step cap gave the same mean as 20 ns at fast_hot, and no wrong decision, in half the points
 .tran 2n {324*period+0.4u} 0 100n
 .save v(BS) v(xdut.q1) v(xdut.x1p) v(xdut.x1n) v(xdut.x2p) v(xdut.x2n)
 

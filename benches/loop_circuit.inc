@@ -4,9 +4,12 @@
 
 .param period={1/512k}
 
-* the strongarm regenerates in about 0.2 ns at fast_hot, which steps at the default reltol skip
-* over, so decisions of up to 66 mV came out wrong in the loop there
-.option reltol=1e-4
+* the strongarm integrates and regenerates from 0.5 ns to about 1.5 ns after the rising edge,
+* which steps at the default reltol skip over, so decisions of up to 57 mV came out wrong at
+* fast_hot. breakpoints every 0.25 ns from 0.5 ns to 1.25 ns hold the step short there, which
+* costs half the time that reltol = 1e-4 did.
+Vstep step 0 PULSE(0 1 {period/2+0.5n} 0.25n 0.25n 0.25n {period})
+Rstep step 0 1meg
 .param vcm_in=0.9
 
 * supplies and references

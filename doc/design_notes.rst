@@ -67,10 +67,20 @@ Comparator decisions at fast_hot
   loop run, and an inverted band from -30 to +40 mV in a staircase test of
   the comparator alone). The loop then swung x1 to 0.48 V a side at fast_hot.
   At tt, slow_cold and ff at -40 C the same test gave no wrong decision.
-  Fix: the loop benches run at reltol = 1e-4, which gives no wrong decision in
-  the staircase and x1 of 0.21 V a side at fast_hot. Gear integration also
-  resolved the comparator but made the delay chain slip four bits at
-  fast_hot, so it was not kept. The loop transient takes about twice as long.
+  Fix: the loop benches first ran at reltol = 1e-4, which gives no wrong
+  decision in the staircase and x1 of 0.21 V a side at fast_hot, but doubled
+  the loop transient's time. Gear integration also resolved the comparator
+  but made the delay chain slip four bits at fast_hot, so it was not kept.
+  The loop benches now run at the default reltol with four breakpoints after
+  every rising clock edge, at 0.5, 0.75, 1.0 and 1.25 ns, where the input
+  pair integrates and the latch regenerates (from 0.8 ns at fast_hot to
+  1.8 ns at slow_cold for 1 mV). Each decision was compared with the sign of
+  y 2 ns before its edge, over 319 edges of a loop run. The default reltol
+  alone gave 48 wrong decisions of up to 57 mV at fast_hot and 20 of up to
+  4.9 mV at slow_cold with 85 C. With the breakpoints no decision over
+  1.1 mV came out wrong at tt, slow_cold, fast_hot and both R x C extremes,
+  at -50, +10 and +50 mV, as with reltol = 1e-4, and a run takes 25 000 to
+  29 000 points against 48 000 to 51 000.
 
 Summing node settling
   Cause: the first summer used res_high_po 1 um wide and 4.6 mm long, whose
@@ -160,7 +170,8 @@ Comparator latch
 Comparator decisions in simulation
   Cause: at ngspice's default reltol, decisions at 10 uV came out at random.
   Fix: block benches of the comparator use reltol = 1e-5, and the loop benches
-  reltol = 1e-4 (see the note on decisions at fast_hot).
+  hold the step short around each decision (see the note on decisions at
+  fast_hot).
 
 Delay chain
 -----------
@@ -328,7 +339,11 @@ Loop step cap
   Fix: a 100 ns cap. At fast_hot the whole 324-cycle run gave the same 256
   bits with either cap, and a 40-period run took 35.5 s against 45.4 s. The
   KLU solver gave no useful gain. The power bench keeps its 20 ns cap, since
-  its run is short.
+  its run is short. With the breakpoints at each decision in place of
+  reltol = 1e-4, the 100 ns cap at fast_hot gave the same mean as a 20 ns cap
+  (0.49999) and no wrong decision in 25 500 points against 49 000. The bits
+  part after 176 cycles, as two runs of a chaotic loop do, and x1's peak was
+  0.205 V against 0.240 V.
 
 CI time with the model's loops
   Cause: with the model's nine transistor loops the first clean-clone CI run
