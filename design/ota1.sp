@@ -10,8 +10,8 @@ XMinn fb vgn tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=3 ad=11.6 as=11.6 
 XMtail tail ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 6 uA, three times the reference
 
 * first stage loads under the output common mode loop
-XMloada fa pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the cmfb diode, 3 uA
-XMloadb fb pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMloada
+XMloada fa pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the cmfb diode, 3 uA, w/l of 4 to stay saturated on 0.42 V at fast_hot and 1.62 V
+XMloadb fb pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XMloada
 
 * output stage, fa drives x1p so that C1 from vgn closes the loop
 XMoutp x1p fa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=30 l=1.5 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ w/l of 20 reaches 1.3 V at 1.62 V and leaves the loads 0.4 V at fast_hot
@@ -39,8 +39,8 @@ XCcmn x1n cms sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ matches XCcmp
 XMcms pcm cms cm_s VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt keeps the tail saturated with inputs at 0.9 V
 XMcmr pref vcm cm_s VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMcms
 XMcmtail cm_s ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 3 uA, one and a half times the reference
-XMpcm pcm pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ half a first stage load at 1.5 uA
-XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMpcm, so both drains sit alike
+XMpcm pcm pcm VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half a first stage load at 1.5 uA
+XMpref pref pref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMpcm, so both drains sit alike
 
 * wire loads toward gm2 and the summer, estimated
 cwx1p x1p VSS 50f

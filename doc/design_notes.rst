@@ -77,10 +77,10 @@ Comparator decisions at fast_hot
   1.8 ns at slow_cold for 1 mV). Each decision was compared with the sign of
   y 2 ns before its edge, over 319 edges of a loop run. The default reltol
   alone gave 48 wrong decisions of up to 57 mV at fast_hot and 20 of up to
-  4.9 mV at slow_cold with 85 C. With the breakpoints no decision over
-  1.1 mV came out wrong at tt, slow_cold, fast_hot and both R x C extremes,
-  at -50, +10 and +50 mV, as with reltol = 1e-4, and a run takes 25 000 to
-  29 000 points against 48 000 to 51 000.
+  4.9 mV at slow_cold with 85 C. With the breakpoints, eight runs at tt,
+  slow_cold, fast_hot and both R x C extremes, at -50, +10 and +50 mV, gave
+  one wrong decision, with y at 1.1 mV at tt, where reltol = 1e-4 gave none.
+  A run takes 25 000 to 29 000 points against 48 000 to 51 000.
 
 Summing node settling
   Cause: the first summer used res_high_po 1 um wide and 4.6 mm long, whose
@@ -134,6 +134,20 @@ Total power
   one virtual ground plus the summer and sense loads). Total power is then 244.8 uW at tt. HD3 at
   fast_hot moves from -85.3 to -82.7 dBc and the first integrator's phase
   margin there from 69.5 to 69.1 degrees.
+
+OTA gain at full swing and low supply
+  Cause: at fast_hot with 1.62 V and x1 held at 0.35 V a side, the output
+  PMOS on the high side had 0.36 V across it and its output conductance
+  doubled, and the first-stage loads (w = 8 um, l = 4 um) had 0.42 V across
+  them against the 0.30 V they need. ota1's gain there was 69.4 dB against
+  the project's 70 dB.
+  Fix: the loads and their common-mode diodes are twice as wide, at the same
+  2:1 ratio, so the loads need 0.23 V and their conductance halves. The gain
+  there is 71.9 dB with the same currents. A longer output device took the
+  first integrator's phase margin under 60 degrees, and wider loads with the
+  diodes left as they were brought the x1 common-mode loop to 40 degrees.
+  With the fix the x1 common-mode loop's margin at fast_hot is 62.0 degrees
+  against 68.6.
 
 Second integrator and comparator
 --------------------------------
@@ -491,10 +505,14 @@ mean moves by 0.01 a millivolt of offset, so a 3-sigma part at fast_hot
 (4.65 mV) reads near 0.453 or 0.547 at +50 mV against the row's 0.47 to 0.53,
 which is judged without mismatch.
 
-Two cases miss. At fast_hot with 1.62 V, ota1's gain with x1 held at 0.35 V a
-side is 69.4 dB against the project's 70 dB, while the loop there reaches only
-0.21 V a side; the case is kept as the row
-``ota1_gain_at_swing_fast_low_supply`` and listed as open. At ss with low
+At fast_hot with 1.62 V, ota1's gain with x1 held at 0.35 V a side was
+69.4 dB against the project's 70 dB, while the loop there reaches only
+0.21 V a side. The case is kept as the row
+``ota1_gain_at_swing_fast_low_supply``, and ota1's wider first-stage loads
+(see the first integrator's notes) bring it to 71.9 dB. The other columns of
+the table were not repeated with that change.
+
+One case misses. At ss with low
 resistors and capacitors, the start-up bench's operating point at full supply
 settled in the constant-gm core's zero-current state (a tail target of
 0.38 mV), so it gives no time; in the same ramp Iref came within 0.46% of
