@@ -398,6 +398,15 @@ HD3 of the Gm against its transient
   (0 V sources in series with the Gm's outputs in the first integrator's
   shared circuit). At tt the two are -89.4 dBc and -90.5 dBc.
 
+Gm sweep at slow_cold
+  Cause: the DC sweep still drove the hd3 bench's circuit beside the held
+  copy, at reltol = 1e-7, and after ota1's loads were widened it stopped at
+  slow_cold with a time step too small while ota1 drove 0.64 V into
+  150 kOhm. The model bench there gave no figure.
+  Fix: the held copy has its own input source, and only that source is
+  swept. The circuit beside it sets the virtual grounds' operating point
+  alone.
+
 Noise fit with flicker noise alone
   Cause: with the tail sinks of the model fault, flicker noise rules the
   whole band and falls faster than 1/f, and the unbounded least-squares fit

@@ -27,8 +27,11 @@ XRdcp vgn x1p 0 sky130_fd_pr__res_high_po w=1 l=461
 * the test circuit's resistor, not to the transconductor.
 Rref_held vref_source VREF_held 10k
 xbias_held VREF_held ib_gm_held ib_ota_held ib_gm2_held iref_held vcm_held vcmvg_held VDD 0 bias
-Rinp_held inp_source INP_held 1k
-Rinn_held inn_source INN_held 1k
+Vdiff_held vd_held 0 dc 0
+Einp_held inp_held_source in_cm vd_held 0 0.5
+Einn_held inn_held_source in_cm vd_held 0 -0.5
+Rinp_held inp_held_source INP_held 1k
+Rinn_held inn_held_source INN_held 1k
 xgm_held INP_held INN_held vgp_held vgn_held vcmvg_held ib_gm_held VDD 0 gm_input
 Vholdp vgp_held 0 0.97
 Vholdn vgn_held 0 0.97
@@ -48,12 +51,12 @@ alter Vholdn dc = $&vg_cm
 
 * the sweep needs far tighter tolerances than the default, because the third
 * harmonic sits near 1e-4 of the fundamental; the current into the held outputs
-* is the current that the transconductor delivers
+* is the current that the transconductor delivers. only the held copy is swept,
+* because ota1 at 0.64 V into 150 kOhm stopped the sweep at slow_cold.
 option reltol=1e-7 abstol=1e-16 vntol=1e-10
-dc Vdiff -0.06 0.06 0.002
+dc Vdiff_held -0.06 0.06 0.002
 let i_diff = i(Vholdp) - i(Vholdn)
-let x1 = v(x1p) - v(x1n)
-wrdata @DIR@/gm_input_dc.txt i_diff x1
+wrdata @DIR@/gm_input_dc.txt i_diff
 
 .endc
 .end
