@@ -57,7 +57,7 @@ XRcopy17 copy16 copy17 0 sky130_fd_pr__res_high_po w=2 l=50
 XRcopy18a copy17 0 0 sky130_fd_pr__res_high_po w=2 l=50
 XRcopy18b copy17 0 0 sky130_fd_pr__res_high_po w=2 l=50
 
-.save i(Viref) i(Vcopy) v(xgm.tail_p)
+.save i(Viref) i(Vcopy) v(xgm.tail_p) v(VDD)
 
 .control
 set num_threads=1
@@ -65,11 +65,24 @@ set num_threads=1
 * tail target from the operating point at full supply. 0.1 V to 0.4 V on the 10 kOhm tail
 * resistor spans 10 uA to 40 uA around the 20 uA design, so an operating point stuck at zero
 * current gives no target
+* the supply is held flat for the operating point, because when newton and stepping fail
+* ngspice falls back to a transient from the waveform's value at time zero, which is 0 V.
+* an operating point off the supply gives no target either.
+let supply = @vdd[dc]
+let ramp_wave = @vdd[pwl]
+let ramp_end = ramp_wave[2]
+set supply_v = "$&supply"
+set ramp_end_v = "$&ramp_end"
+alter @vdd[pwl] = [ 0 $supply_v 1 $supply_v ]
 op
 let tail_target = v(xgm.tail_p)
+if abs(v(VDD) - $supply_v) > 1e-3
+  let tail_target = 0
+end
 print tail_target
 set tail_target_v = "$&tail_target"
 
+alter @vdd[pwl] = [ 0 0 $ramp_end_v $supply_v ]
 tran 0.1u 100u
 let iref_target = -i(Vcopy)
 let iref_error = abs(i(Viref)/iref_target - 1)

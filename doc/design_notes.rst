@@ -239,6 +239,17 @@ Start-up pull-up
   from its operating point.
   Fix: six long pfet_01v8 (about 120 nA) against two sense units.
 
+Start-up bench operating point
+  Cause: at ss with low R and C the operating point at full supply did not
+  converge by Newton, gmin or source stepping, and ngspice's last fallback
+  ran a transient from the supply waveform's value at time zero, 0 V. That
+  point read as a core at zero current. With ng held at 0 V the start-up
+  device carries over 100 uA at every corner, and a supply sweep from 0 V
+  stays on the running branch, so the bias was left as it is.
+  Fix: the bench holds the supply flat for the operating point and refuses
+  one whose supply node is off by more than 1 mV. The case then gives
+  7.15 us, and the corners give the same times as before.
+
 pfet_01v8 model check
   Cause: pfet_01v8 at w = 0.42 um and l = 20 um has a negative Pclm at ss,
   which is a fatal model-check error.
@@ -521,11 +532,10 @@ At fast_hot with 1.62 V, ota1's gain with x1 held at 0.35 V a side was
 (see the first integrator's notes) bring it to 71.9 dB. The other columns of
 the table were not repeated with that change.
 
-One case misses. At ss with low
-resistors and capacitors, the start-up bench's operating point at full supply
-settled in the constant-gm core's zero-current state (a tail target of
-0.38 mV), so it gives no time; in the same ramp Iref came within 0.46% of
-VREF/Rref, and the other benches at that case found the core running. It is
-listed as open. The earlier runs of the first cut (fast_hot at 1.62 V, and the
+At ss with low resistors and capacitors, the start-up bench's operating
+point read a tail target of 0.38 mV, so it gave no time, although in the same
+ramp Iref came within 0.46% of VREF/Rref. The operating point had not
+converged (see the note on the start-up bench's operating point). With the
+bench mended the case gives 7.15 us. The earlier runs of the first cut (fast_hot at 1.62 V, and the
 0.8 V common mode with a 120% input at slow_cold, -77.0 dBc with each tail sink
 above 0.144 V) were made on the old scaling and were not repeated.
