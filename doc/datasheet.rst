@@ -126,7 +126,7 @@ Every figure is the worst over the three corners, the project's rows at the
 lowest and highest R x C, and the mismatch samples that the row names. The
 figures come from ``signoff run signoff/sabrereadout.toml`` and
 ``signoff run signoff/dac_array.toml`` in the clean-clone CI run of this
-release (spec/table.md of each run, 2026-12-23). The model rows use the model's own
+release (spec/table.md of each run, 2026-12-24). The model rows use the model's own
 block runs at the same corner, with the extracted DAC array. The crossing
 runs of the design notes add the cases that no row reaches.
 
@@ -140,11 +140,11 @@ runs of the design notes add the cases that no row reaches.
      - Source
    * - SNDR, 257.8 Hz tone at -6 dBFS, 10 Hz to 1 kHz, 1 ns rms clock jitter
      - at least 75 dB
-     - 80.15 dB at slow_cold; 80.47 dB at the highest R x C
+     - 80.49 dB at slow_cold; 80.56 dB at the highest R x C
      - model from block runs at each corner
    * - SNDR, same conditions, stretch goal
      - at least 80 dB
-     - 80.15 dB at slow_cold
+     - 80.49 dB at slow_cold
      - model
    * - Input-referred noise, 10 Hz to 1 kHz
      - at most 3.5 uV rms
@@ -152,7 +152,7 @@ runs of the design notes add the cases that no row reaches.
      - schematic + extracted array, .noise (an estimate)
    * - HD3 of the input Gm driving ota1, -6 dBFS at 1 kHz
      - at most -80 dBc
-     - -85.0 dBc at slow_cold
+     - -85.1 dBc at slow_cold
      - schematic + extracted array
    * - Differential PSRR of the first integrator at 1 kHz, 20 mismatch samples a corner
      - at least 60 dB
@@ -164,7 +164,7 @@ runs of the design notes add the cases that no row reaches.
      - schematic + extracted array
    * - Bitstream mean, +50 mV DC, 256 cycles after 64
      - 0.47 to 0.53
-     - 0.492 at slow_cold; 0.500 at both R x C extremes
+     - 0.492 at tt; 0.508 at the lowest R x C
      - schematic + extracted array
    * - Bitstream mean, -50 mV DC, same window
      - -0.53 to -0.47
@@ -176,19 +176,19 @@ runs of the design notes add the cases that no row reaches.
      - schematic + extracted array
    * - Model against transistors, bitstream mean at -50, +10 and +50 mV
      - at most 0.02
-     - 0.0078 at tt (+50 mV)
+     - 0.0157 at tt (+50 mV)
      - model against schematic + extracted array
    * - Model's HD3 against the Gm's output current in the hd3 circuit's transient
      - at most 2 dB
-     - 1.09 dB at tt
+     - 1.45 dB at fast_hot
      - model against schematic + extracted array
    * - Phase margin, first integrator
      - at least 60 deg
-     - 66.9 deg at fast_hot
+     - 66.4 deg at fast_hot
      - schematic + extracted array
    * - Phase margin, common-mode loops (vgcm, ota1, gm2)
      - at least 45 deg
-     - 68.6 deg at fast_hot
+     - 62.0 deg at fast_hot
      - schematic
    * - Phase margin, bias regulation loop
      - at least 45 deg
@@ -200,11 +200,11 @@ runs of the design notes add the cases that no row reaches.
      - schematic
    * - Peak x1 a side at +-50 mV DC
      - at most 0.35 V
-     - 0.299 V at the lowest R x C
+     - 0.303 V at the lowest R x C
      - schematic + extracted array
    * - Peak x2 a side at +-50 mV DC
      - at most 0.35 V
-     - 0.174 V at the lowest R x C
+     - 0.175 V at the lowest R x C
      - schematic + extracted array
    * - gm2's Gm at +-0.35 V a side over its Gm at zero
      - at least 0.97
@@ -212,7 +212,7 @@ runs of the design notes add the cases that no row reaches.
      - schematic
    * - ota1's DC gain with x1 at +-0.35 V a side
      - at least 70 dB
-     - 71.6 dB at fast_hot; 69.4 dB at fast_hot with 1.62 V (open)
+     - 71.9 dB at fast_hot with 1.62 V
      - schematic
    * - DAC main full scale over Iref
      - 0.5690 to 0.5747
@@ -227,9 +227,9 @@ runs of the design notes add the cases that no row reaches.
      - setup 868.1 ns, hold 0.246 ns, 0 violations
      - stock OpenROAD flow
 
-The model's HD3 lies within 1.09 dB of the transistors' at the corners and
-within 1.14 dB at the highest R x C, where its in-band noise is 2.62 uV. The SNDR record holds 120 noise bins in the
-band, and a pure tone through the same window reads at least 45.8 dB above the
+The model's HD3 lies within 1.45 dB of the transistors' at the corners and
+within 1.17 dB at the highest R x C, where its in-band noise is 2.62 uV. The SNDR record holds 120 noise bins in the
+band, and a pure tone through the same window reads at least 45.5 dB above the
 model's SNDR. Jitter of 1 ns rms is drawn on every DAC edge.
 
 
@@ -276,15 +276,6 @@ for +50 mV. The bitstream mean rows are judged without mismatch.
 Open items
 ----------
 
-Two cases stay open, with their figures in ``signoff/pending``.
-
-- ota1's DC gain with x1 held at 0.35 V a side is 69.4 dB at fast_hot with
-  1.62 V against the project's 70 dB. The loop there reaches only 0.21 V a
-  side, and no attempt to mend ota1 is recorded yet.
-- At ss with low resistors and capacitors (-40 C, 1.62 V) the start-up
-  bench's operating point settles in the constant-gm core's zero-current
-  state, so it gives no start-up time. This crossing is not one of the
-  corners, and the other benches there found the core running.
-
-One loop transient takes longer in CI than the plan of work assumed (design
-notes, run times), which is listed too.
+No row stays open, and ``signoff/pending`` holds no item. Both sign-off
+configurations end SIGNOFF PASS in the clean-clone CI run, which took
+16.0 minutes on 8 cores.

@@ -343,19 +343,25 @@ Run times
        - 1960 s (1875 s, 70 s)
        - 33.4 min
        - 223 min
-     * - the model bench's loops one after another (this tree)
+     * - the model bench's loops one after another
        - 33 s
        - 1842 s (1757 s, 70 s)
        - 31.3 min
        - 174 min
+     * - breakpoints at each decision in place of reltol = 1e-4 (this tree)
+       - 51 s
+       - 903 s (784 s, 102 s)
+       - 16.0 min
+       - not recorded
 
-  The loop transients dominate. A loop run of 324 cycles takes about 300 s
-  of analysis when few runs share the machine, and 1000 s to 1150 s while
-  the model benches' loops and block runs oversubscribe the 8 cores, which
-  also raises the CPU time of the whole run. The 160 s to 210 s of the
-  model's plan of work is not reached (listed in ``signoff/pending``). The
-  DAC array's configuration (DRC, LVS, extraction, its row and its layout
-  fault) takes about 20 s.
+  The loop transients dominate. At reltol = 1e-4 a loop run of 324 cycles
+  took about 300 s of analysis when few runs shared the machine, and 1000 s
+  to 1150 s while the model benches' loops and block runs oversubscribed the
+  8 cores. With the breakpoints at each decision (see the note on decisions
+  at fast_hot) a run took 290 s to 380 s with six runs sharing the machine,
+  against 570 s to 650 s at reltol = 1e-4 under the same load. The DAC
+  array's configuration (DRC, LVS, extraction, its row and its layout fault)
+  takes about 20 s.
 
 Loop step cap
   Cause: with reltol = 1e-4 the loop transient spends most of its time in
@@ -388,8 +394,10 @@ CI time with the model's loops
   at the lowest R x C in a fifth less time, and at slow_cold one decision
   with y at -0.88 mV came out the other way. In the benches as the sign-off
   runs them it moved the mean at fast_hot from 0.49999 to 0.49218 and x1's
-  peak there from 0.208 V to 0.255 V, the corner where the comparator needs
-  reltol = 1e-4, so it was taken out again.
+  peak there from 0.208 V to 0.255 V, the corner where the comparator needed
+  reltol = 1e-4, so it was taken out again. The run stayed at 31 to 34
+  minutes until the loop benches held the step short at each decision in
+  place of reltol = 1e-4, which brought it to 16.0 minutes.
 
 Model
 -----

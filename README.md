@@ -39,7 +39,7 @@ The layout picture is made from the built GDS by `make layout-png` (`layout/png.
 ## Results
 
 The figures below come from the clean-clone run of `bash .ci/run` on this
-tree (2026-12-23), with the extracted DAC array in every bench that holds
+tree's circuits and benches (2026-12-24), with the extracted DAC array in every bench that holds
 it; each stage's time is recorded in the design notes (run times). Every other block is simulated at transistor
 level from its schematic with estimated wire loads, so the source column says
 "schematic + extracted array". The model rows come from the model with its
@@ -50,34 +50,34 @@ reaches. `doc/datasheet.rst` gives the full table with its curves.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS at 257.8 Hz, 10 Hz to 1 kHz, 1 ns rms jitter | at least 75 dB | 80.15 dB | slow_cold | model | met |
-| SNDR at the highest R x C (project row) | at least 75 dB | 80.47 dB | slow_cold at 85 C | model | met |
-| SNDR, stretch goal | at least 80 dB | 80.15 dB | slow_cold | model | met |
-| model against transistors, bitstream mean at -50, +10, +50 mV | at most 0.02 | 0.0078 | tt, +50 mV | model against schematic + extracted array | met |
-| model's HD3 against the Gm's current in the hd3 circuit (project row) | at most 2 dB | 1.09 dB | tt | model against schematic + extracted array | met |
-| bitstream mean at +50 mV | 0.47 to 0.53 | 0.492 | slow_cold | schematic + extracted array | met |
-| bitstream mean at +50 mV, lowest and highest R x C | 0.47 to 0.53 | 0.500 | both | schematic + extracted array | met |
+| SNDR, -6 dBFS at 257.8 Hz, 10 Hz to 1 kHz, 1 ns rms jitter | at least 75 dB | 80.49 dB | slow_cold | model | met |
+| SNDR at the highest R x C (project row) | at least 75 dB | 80.56 dB | slow_cold at 85 C | model | met |
+| SNDR, stretch goal | at least 80 dB | 80.49 dB | slow_cold | model | met |
+| model against transistors, bitstream mean at -50, +10, +50 mV | at most 0.02 | 0.0157 | tt, +50 mV | model against schematic + extracted array | met |
+| model's HD3 against the Gm's current in the hd3 circuit (project row) | at most 2 dB | 1.45 dB | fast_hot | model against schematic + extracted array | met |
+| bitstream mean at +50 mV | 0.47 to 0.53 | 0.492 | tt | schematic + extracted array | met |
+| bitstream mean at +50 mV, lowest and highest R x C | 0.47 to 0.53 | 0.508 | lowest R x C | schematic + extracted array | met |
 | bitstream mean at -50 mV | -0.53 to -0.47 | -0.500 | tt | schematic + extracted array | met |
 | input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 3.5 uV | 2.64 uV | fast_hot | schematic + extracted array | met |
-| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -85.0 dBc | slow_cold | schematic + extracted array | met |
+| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -85.1 dBc | slow_cold | schematic + extracted array | met |
 | PSRR at 1 kHz, 20 mismatch samples a corner | at least 60 dB | 67.2 dB | slow_cold, sample 7 | schematic + extracted array | met |
 | offset sigma, 30 mismatch samples | at most 2.5 mV | 1.32 mV | tt | schematic + extracted array | met |
 | total power | at most 250 uW | 244.8 uW | tt | schematic + extracted array | met |
-| phase margin, first integrator | at least 60 deg | 66.9 deg | fast_hot | schematic + extracted array | met |
-| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 68.6 deg | fast_hot | schematic | met |
+| phase margin, first integrator | at least 60 deg | 66.4 deg | fast_hot | schematic + extracted array | met |
+| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 62.0 deg | fast_hot | schematic | met |
 | phase margin, bias regulation loop | at least 45 deg | 68.0 deg | fast_hot | schematic | met |
 | start-up time after a 10 us ramp | at most 50 us | 4.67 us | slow_cold | schematic | met |
-| peak x1 a side, +-50 mV (project rows) | at most 0.35 V | 0.299 V | lowest R x C, +50 mV | schematic + extracted array | met |
-| peak x2 a side, +-50 mV (project rows) | at most 0.35 V | 0.174 V | lowest R x C, +50 mV | schematic + extracted array | met |
+| peak x1 a side, +-50 mV (project rows) | at most 0.35 V | 0.303 V | lowest R x C, +50 mV | schematic + extracted array | met |
+| peak x2 a side, +-50 mV (project rows) | at most 0.35 V | 0.175 V | lowest R x C, +50 mV | schematic + extracted array | met |
 | gm2 Gm at +-0.35 V a side over Gm at zero (project rows) | at least 0.97 | 0.973 | slow_cold | schematic | met |
-| ota1 gain with x1 at +-0.35 V a side (project rows) | at least 70 dB | 71.6 dB | fast_hot | schematic | met at the corners; 69.4 dB at fast_hot with 1.62 V, open |
+| ota1 gain with x1 at +-0.35 V a side (project rows) | at least 70 dB | 71.9 dB | fast_hot with 1.62 V | schematic | met |
 | DAC array main full scale over Iref (`signoff/dac_array.toml`) | 0.5690 to 0.5747 | 0.5744 | fast_hot | extracted array | met, DRC and LVS clean |
 | delay chain against its reference model (RTL and gate-level) | at least 1000 cycles, no mismatch, no unknown after reset | 2000 cycles, 0, 0 | | Icarus | met |
 | delay chain after the stock OpenROAD flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 868.1 ns, hold 0.246 ns, 0 violations | hold at the fast corner | routed layout | met |
 
 Four planted faults are each caught: the start-up device left out of the
 bias (row `startup`), both tail sinks of the input Gm at a tenth of their
-width (row `sndr_highest_rc`, the model's SNDR falls to 65.5 dB), the delay
+width (row `sndr_highest_rc`, the model's SNDR falls to 65.6 dB), the delay
 chain's reset pattern typed in the wrong order (row `logic_failures`) and a
 reference unit of the drawn DAC array strapped to main tap 0 (LVS of
 `signoff/dac_array.toml`).
@@ -86,7 +86,9 @@ The fit script's behavioural loop (`make fit`), with R and C scaled apart,
 gives an SQNR of 84.8 dB at the highest R x C and peak swings of 0.34 V (x1)
 and 0.19 V (x2) a side at the lowest R x C for a -6 dBFS tone.
 
-The full list of rows that are not met yet is `signoff/pending`.
+In that run both configurations end `SIGNOFF PASS`, and `signoff/pending`,
+the list of rows not met yet, holds no item. The whole run took 16.0 minutes
+on 8 cores.
 
 ## Set-up and use
 
