@@ -278,4 +278,4 @@ Open items
 
 No row stays open, and ``signoff/pending`` holds no item. Both sign-off
 configurations end SIGNOFF PASS in the clean-clone CI run, which took
-16.0 minutes on 8 cores.
+16.2 minutes on 8 cores.

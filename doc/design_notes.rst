@@ -350,9 +350,9 @@ Run times
        - 174 min
      * - breakpoints at each decision in place of reltol = 1e-4 (this tree)
        - 51 s
-       - 903 s (784 s, 102 s)
-       - 16.0 min
-       - not recorded
+       - 917 s (812 s, 89 s)
+       - 16.2 min
+       - 105 min
 
   The loop transients dominate. At reltol = 1e-4 a loop run of 324 cycles
   took about 300 s of analysis when few runs shared the machine, and 1000 s
@@ -397,7 +397,7 @@ CI time with the model's loops
   peak there from 0.208 V to 0.255 V, the corner where the comparator needed
   reltol = 1e-4, so it was taken out again. The run stayed at 31 to 34
   minutes until the loop benches held the step short at each decision in
-  place of reltol = 1e-4, which brought it to 16.0 minutes.
+  place of reltol = 1e-4, which brought it to 16.2 minutes.
 
 Model
 -----

@@ -87,7 +87,7 @@ gives an SQNR of 84.8 dB at the highest R x C and peak swings of 0.34 V (x1)
 and 0.19 V (x2) a side at the lowest R x C for a -6 dBFS tone.
 
 In that run both configurations end `SIGNOFF PASS`, and `signoff/pending`,
-the list of rows not met yet, holds no item. The whole run took 16.0 minutes
+the list of rows not met yet, holds no item. The whole run took 16.2 minutes
 on 8 cores.
 
 ## Set-up and use
