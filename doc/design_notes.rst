@@ -359,7 +359,10 @@ Run times
   to 1150 s while the model benches' loops and block runs oversubscribed the
   8 cores. With the breakpoints at each decision (see the note on decisions
   at fast_hot) a run took 290 s to 380 s with six runs sharing the machine,
-  against 570 s to 650 s at reltol = 1e-4 under the same load. The DAC
+  against 570 s to 650 s at reltol = 1e-4 under the same load. In the last
+  run the longest transient was the model bench's -50 mV loop at slow_cold,
+  369 s of analysis, and each model bench's three loops one after another
+  took 757 s to 808 s. The DAC
   array's configuration (DRC, LVS, extraction, its row and its layout fault)
   takes about 20 s.
 
@@ -447,8 +450,8 @@ Crossing runs
 -------------
 
 These runs were made once with ``make crossings`` (``signoff sim`` outside
-CI), on the schematic with the extracted DAC array, with the netlists of the
-last CI run. Two crossings that no locked corner reaches have scratch
+CI), on the schematic with the extracted DAC array, before ota1's loads were
+widened and while the loop benches still ran at reltol = 1e-4. Two crossings that no locked corner reaches have scratch
 configurations under ``crossings/``. Each entry is the figure of that case
 alone. PSRR is the worst of 20 mismatch samples, the cm_loops figure the
 least of its three loops, and the loop figures are at +50 mV.

@@ -112,12 +112,12 @@ row says so and the item stands in ``signoff/pending``.
    * - W1
      - The loop rows, the R x C rows, the model's three loops at each corner, three more for a model row at the highest R x C and a model fault rerun at each corner make about 27 loop transients, near 30 minutes of CI on 8 cores.
      - serious
-     - A second model bench (``model_extreme``) runs the block runs and the model without transistor loops and serves the row at the highest R x C, and the model fault is aimed at that one-point row. The loop transient runs with a 100 ns step cap, which gives the same bits in a fifth less time, the model's block runs go all at once, the rows that need loop transients are run first, and the -50 mV swing rows at the corners read the model bench's own -50 mV loop, so 17 loop transients remain.
+     - A second model bench (``model_extreme``) runs the block runs and the model without transistor loops and serves the row at the highest R x C, and the model fault is aimed at that one-point row. The loop transient runs with a 100 ns step cap and at the default reltol, with breakpoints at each comparator decision in place of reltol = 1e-4, which halves its points, the model's block runs go all at once, the rows that need loop transients are run first, and the -50 mV swing rows at the corners read the model bench's own -50 mV loop, so 17 loop transients remain. The clean-clone CI run takes 16.2 minutes.
      - each stage's time in the CI log (``make test`` prints it), recorded in the design notes (run times)
    * - W3
      - Reversed compensation taps move the model's SNDR by about 1 dB, so such a fault is caught only by chance.
      - serious
-     - The model fault draws both tail sinks of the input transconductor at a tenth of their width and area. At the highest R x C the block runs then give 7.0 uV of input noise against 2.6 uV, the virtual grounds move from 0.97 V to 1.46 V and the Gm's HD3 rises to -68 dBc, and the model's SNDR falls from 80.5 dB to 65.5 dB.
+     - The model fault draws both tail sinks of the input transconductor at a tenth of their width and area. At the highest R x C the block runs then give 7.0 uV of input noise against 2.6 uV, the virtual grounds move from 0.97 V to 1.46 V and the Gm's HD3 rises to -68 dBc, and the model's SNDR falls from 80.6 dB to 65.6 dB.
      - fault ``gm_tail_sinks_tenth_area`` on row ``sndr_highest_rc``
    * - W5
      - White noise in a 65536-sample record scatters an SNR estimate by 0.6 dB rms, so a 0.5 dB known-answer test of a correct SNDR function fails often.

@@ -71,20 +71,24 @@ class LoopChain(threading.Thread):
         super().__init__(daemon=True)
         self.jobs, self.ngspice = jobs, ngspice
         self.codes, self.current, self.stopped = {}, None, False
+        self.lock = threading.Lock()
 
     def run(self):
         for label, deck, path in self.jobs:
-            if self.stopped:
-                break
             with open(path, "w") as log:
-                self.current = subprocess.Popen([self.ngspice, "-b", deck.name], cwd=deck.parent, stdout=log,
-                                                stderr=subprocess.STDOUT)
+                # checked and started under the lock, so that a kill never misses a deck just started
+                with self.lock:
+                    if self.stopped:
+                        break
+                    self.current = subprocess.Popen([self.ngspice, "-b", deck.name], cwd=deck.parent, stdout=log,
+                                                    stderr=subprocess.STDOUT)
                 self.codes[label] = self.current.wait()
 
     def kill(self):
-        self.stopped = True
-        if self.current is not None and self.current.poll() is None:
-            self.current.kill()
+        with self.lock:
+            self.stopped = True
+            if self.current is not None and self.current.poll() is None:
+                self.current.kill()
         self.join()
 
 
