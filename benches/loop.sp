@@ -2,6 +2,9 @@ sabrereadout loop, +50 mV dc input
 .param vin=0.05
 .include loop_circuit.inc
 
+Vinp inp_source 0 {vcm_in+vin/2}
+Vinn inn_source 0 {vcm_in-vin/2}
+
 * 4 reset cycles, 64 settling cycles, 256 measured cycles
 * a 100 ns step cap gave the same mean as 20 ns at fast_hot, and no wrong decision, in half the points
 .tran 2n {324*period+0.4u} 0 100n

@@ -2,6 +2,9 @@ sabrereadout total power, running loop at +50 mV
 .param vin=0.05
 .include loop_circuit.inc
 
+Vinp inp_source 0 {vcm_in+vin/2}
+Vinn inn_source 0 {vcm_in-vin/2}
+
 * supply current averaged over 32 cycles of normal running, after 36 cycles of start
 .tran 2n {68*period+0.4u} 0 20n
 .save i(Vdd)

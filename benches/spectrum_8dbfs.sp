@@ -1,0 +1,4 @@
+sabrereadout loop spectrum, 250 Hz at -8 dBFS, 8192 cycles
+.param amplitude=0.0398107 tone_hz=250 cycles=8192
+.include spectrum.inc
+.end
