@@ -100,3 +100,38 @@ model-sweep: deps $(WORST_RUN)/parameters_mismatch.json
 # the datasheet's curves from those runs and the drawn array
 datasheet-plots: model-sweep layout-png
 	cd model && $(PYTHON) plots.py ../$(WORST_RUN) ../doc/model_sweep.csv ../doc
+
+# long transistor loops with a tone, outside ci, four side by side on one thread each (about two
+# hours); the model runs on the same inputs with parameters from its block runs at the same corners
+SPECTRUM := build/spectrum
+SPECTRUM_CASES := tt_6dbfs/spec/spectrum_6dbfs/tt highest_rc_6dbfs/spec/spectrum_6dbfs/slow_cold_temp_85.0 \
+	highest_rc_8dbfs/spec/spectrum_8dbfs/slow_cold_temp_85.0 tt_3dbfs/spec/spectrum_3dbfs/tt
+SPECTRUM_RAWS := $(foreach case,$(SPECTRUM_CASES),$(SPECTRUM)/$(case)/spectrum.raw)
+SPECTRUM_MODEL_TT := $(SPECTRUM)/model_tt/spec/model_extreme/tt/parameters_mismatch.json
+SPECTRUM_MODEL_HIGHEST := $(SPECTRUM)/model_highest_rc/spec/model_extreme/slow_cold_temp_85.0/parameters_mismatch.json
+
+.PHONY: spectrum spectrum-runs
+spectrum: deps
+	$(MAKE) -j4 spectrum-runs
+	$(PYTHON) spectrum/spectrum.py --runs $(SPECTRUM) --parameters tt $(SPECTRUM_MODEL_TT) \
+		--parameters highest_rc $(SPECTRUM_MODEL_HIGHEST) --csv doc/spectrum.csv --plot doc/spectrum_transistors.png
+
+spectrum-runs: $(SPECTRUM_RAWS) $(SPECTRUM_MODEL_TT) $(SPECTRUM_MODEL_HIGHEST)
+
+$(SPECTRUM)/%/spec/spectrum_6dbfs/tt/spectrum.raw $(SPECTRUM)/%/spec/spectrum_3dbfs/tt/spectrum.raw: | build
+	mkdir -p $(SPECTRUM)
+	signoff sim spectrum/spectrum.toml $(word 5,$(subst /, ,$@)) --corner tt --out $(SPECTRUM)/$* > $(SPECTRUM)/$*.log
+	test -s $@
+
+$(SPECTRUM)/%/spec/spectrum_6dbfs/slow_cold_temp_85.0/spectrum.raw $(SPECTRUM)/%/spec/spectrum_8dbfs/slow_cold_temp_85.0/spectrum.raw: | build
+	mkdir -p $(SPECTRUM)
+	signoff sim spectrum/spectrum.toml $(word 5,$(subst /, ,$@)) --corner slow_cold --at temp=85 --out $(SPECTRUM)/$* > $(SPECTRUM)/$*.log
+	test -s $@
+
+$(SPECTRUM_MODEL_TT): | build
+	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner tt --out $(SPECTRUM)/model_tt > $(SPECTRUM)/model_tt.log
+	test -s $@
+
+$(SPECTRUM_MODEL_HIGHEST): | build
+	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner slow_cold --at temp=85 --out $(SPECTRUM)/model_highest_rc > $(SPECTRUM)/model_highest_rc.log
+	test -s $@

@@ -14,8 +14,17 @@ Vgmp gmp vgp 0
 Vgmn gmn vgn 0
 xota vgp vgn x1p x1n vcm ib_ota VDD 0 ota1
 
-* dac held at the reset pattern q = 1, 0, 1, 0
-xsw VDD 0 VDD 0 0 VDD 0 VDD
+* dac held at the reset pattern q = 1, 0, 1, 0; a deck moves it to another state by
+* altering these sources, qb always the complement of q
+Vq0 q0 0 {vdd}
+Vq1 q1 0 0
+Vq2 q2 0 {vdd}
+Vq3 q3 0 0
+Vqb0 qb0 0 0
+Vqb1 qb1 0 {vdd}
+Vqb2 qb2 0 0
+Vqb3 qb3 0 {vdd}
+xsw q0 q1 q2 q3 qb0 qb1 qb2 qb3
 + imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
 + vgp vgn yp yn VDD 0 dac_switches
 xdac iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
