@@ -84,39 +84,51 @@ crossings: build
 	-signoff sim $(SIGNOFF_CONFIG) offset --corner fast_hot --at temp=85 --samples 30 --out $(CROSSINGS)/offset_fast_hot > $(CROSSINGS)/offset_fast_hot.log
 	grep -h -E '^row ' $(CROSSINGS)/*.log
 
-# the model at the worst case, the highest R x C (slow_cold at 85 C), from its own block runs;
-# the sweep records every amplitude in doc/, those that overload too
+# the model at the worst case, the highest R x C (slow_cold at 85 C), and at tt, each from its own
+# block runs; the sweeps record every amplitude in doc/, those that overload too, and reach past
+# full scale to find the largest input that the loop still takes
 WORST := build/worst
 WORST_RUN := $(WORST)/spec/model_extreme/slow_cold_temp_85.0
+TYPICAL := build/typical
+TYPICAL_RUN := $(TYPICAL)/spec/model_extreme/tt_temp_27.0
+SWEEP_LEVELS := --low -20 --high 2 --step 1
 
 $(WORST_RUN)/parameters_mismatch.json: build
 	rm -rf $(WORST)
-	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner slow_cold --at temp=85 --out $(WORST) > build/worst.log
+	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner slow_cold --at temp=85 --out $(WORST) > $(WORST).log
 	test -s $@
 
-model-sweep: deps $(WORST_RUN)/parameters_mismatch.json
-	cd model && $(PYTHON) sweep.py --parameters ../$(WORST_RUN)/parameters_mismatch.json --step 2 --out ../doc/model_sweep.csv
+# the row's own temperature would follow --corner, so tt is pinned to its 27 C
+$(TYPICAL_RUN)/parameters_mismatch.json: build
+	rm -rf $(TYPICAL)
+	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner tt --at temp=27 --out $(TYPICAL) > $(TYPICAL).log
+	test -s $@
+
+model-sweep: deps $(WORST_RUN)/parameters_mismatch.json $(TYPICAL_RUN)/parameters_mismatch.json
+	cd model && $(PYTHON) sweep.py --parameters $(abspath $(WORST_RUN))/parameters_mismatch.json $(SWEEP_LEVELS) \
+		--out ../doc/model_sweep.csv
+	cd model && $(PYTHON) sweep.py --parameters $(abspath $(TYPICAL_RUN))/parameters_mismatch.json $(SWEEP_LEVELS) \
+		--out ../doc/model_sweep_tt.csv
 
 # the datasheet's curves from those runs and the drawn array
 datasheet-plots: model-sweep layout-png
-	cd model && $(PYTHON) plots.py ../$(WORST_RUN) ../doc/model_sweep.csv ../doc
+	cd model && $(PYTHON) plots.py $(abspath $(WORST_RUN)) ../doc/model_sweep.csv ../doc ../doc/model_sweep_tt.csv
 
-# long transistor loops with a tone, outside ci, four side by side on one thread each (about two
-# hours); the model runs on the same inputs with parameters from its block runs at the same corners
+# long transistor loops with a tone, outside ci, four side by side on one thread each (about
+# 90 minutes); the model runs on the same inputs from the block runs of the sweeps above
 SPECTRUM := build/spectrum
 SPECTRUM_CASES := tt_6dbfs/spec/spectrum_6dbfs/tt highest_rc_6dbfs/spec/spectrum_6dbfs/slow_cold_temp_85.0 \
 	highest_rc_8dbfs/spec/spectrum_8dbfs/slow_cold_temp_85.0 tt_3dbfs/spec/spectrum_3dbfs/tt
 SPECTRUM_RAWS := $(foreach case,$(SPECTRUM_CASES),$(SPECTRUM)/$(case)/spectrum.raw)
-SPECTRUM_MODEL_TT := $(SPECTRUM)/model_tt/spec/model_extreme/tt/parameters_mismatch.json
-SPECTRUM_MODEL_HIGHEST := $(SPECTRUM)/model_highest_rc/spec/model_extreme/slow_cold_temp_85.0/parameters_mismatch.json
 
 .PHONY: spectrum spectrum-runs
-spectrum: deps
+spectrum: deps $(WORST_RUN)/parameters_mismatch.json $(TYPICAL_RUN)/parameters_mismatch.json
 	$(MAKE) -j4 spectrum-runs
-	$(PYTHON) spectrum/spectrum.py --runs $(SPECTRUM) --parameters tt $(SPECTRUM_MODEL_TT) \
-		--parameters highest_rc $(SPECTRUM_MODEL_HIGHEST) --csv doc/spectrum.csv --plot doc/spectrum_transistors.png
+	$(PYTHON) spectrum/spectrum.py --runs $(SPECTRUM) --parameters tt $(TYPICAL_RUN)/parameters_mismatch.json \
+		--parameters highest_rc $(WORST_RUN)/parameters_mismatch.json --csv doc/spectrum.csv \
+		--plot doc/spectrum_transistors.png
 
-spectrum-runs: $(SPECTRUM_RAWS) $(SPECTRUM_MODEL_TT) $(SPECTRUM_MODEL_HIGHEST)
+spectrum-runs: $(SPECTRUM_RAWS)
 
 $(SPECTRUM)/%/spec/spectrum_6dbfs/tt/spectrum.raw $(SPECTRUM)/%/spec/spectrum_3dbfs/tt/spectrum.raw: | build
 	mkdir -p $(SPECTRUM)
@@ -126,12 +138,4 @@ $(SPECTRUM)/%/spec/spectrum_6dbfs/tt/spectrum.raw $(SPECTRUM)/%/spec/spectrum_3d
 $(SPECTRUM)/%/spec/spectrum_6dbfs/slow_cold_temp_85.0/spectrum.raw $(SPECTRUM)/%/spec/spectrum_8dbfs/slow_cold_temp_85.0/spectrum.raw: | build
 	mkdir -p $(SPECTRUM)
 	signoff sim spectrum/spectrum.toml $(word 5,$(subst /, ,$@)) --corner slow_cold --at temp=85 --out $(SPECTRUM)/$* > $(SPECTRUM)/$*.log
-	test -s $@
-
-$(SPECTRUM_MODEL_TT): | build
-	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner tt --out $(SPECTRUM)/model_tt > $(SPECTRUM)/model_tt.log
-	test -s $@
-
-$(SPECTRUM_MODEL_HIGHEST): | build
-	signoff sim $(SIGNOFF_CONFIG) model_extreme --corner slow_cold --at temp=85 --out $(SPECTRUM)/model_highest_rc > $(SPECTRUM)/model_highest_rc.log
 	test -s $@

@@ -20,10 +20,11 @@ LOOP_BENCH = blocks.ROOT / "benches" / "loop.sp"
 CELL_LIBRARY = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 RESET_CYCLES, SETTLE_CYCLES, MEASURED_CYCLES = 4, 64, 256
 
-PRINTED = ["gm_in_us", "c1_pf", "leak_hz", "ota1_dc_gain_db", "ota1_pole_hz", "ota1_gain_at_swing_db", "gm2_us",
-           "c2_pf", "gm2_output_ns", "ra_mohm", "rb_mohm", "node_ff", "main_diff_ua", "comp_unit_na",
-           "tap_mismatch_max_pct", "noise_band_uv", "noise_white_nv_rthz", "noise_flicker_nv_rthz_1hz", "noise_fit_scale",
-           "vg_cm_v", "hd3_transistor_dbc", "hd3_model_dbc", "hd3_x1_dbc"]
+PRINTED = ["gm_in_us", "gm_range_mv", "gm_fit_residual_ppm", "c1_pf", "leak_hz", "ota1_dc_gain_db", "ota1_pole_hz",
+           "ota1_gain_at_swing_db", "gm2_us", "c2_pf", "gm2_output_ns", "ra_mohm", "rb_mohm", "node_ff", "main_diff_ua",
+           "comp_unit_na", "tap_mismatch_max_pct", "noise_band_uv", "noise_white_nv_rthz", "noise_flicker_nv_rthz_1hz",
+           "noise_fit_scale", "noise_signal_band_uv", "reference_band_ppm", "reference_white_ppm_rthz",
+           "reference_flicker_ppm_rthz_1hz", "vg_cm_v", "hd3_transistor_dbc", "hd3_model_dbc", "hd3_x1_dbc"]
 
 
 def loop_deck(vin, site, cells):
@@ -145,8 +146,12 @@ def main(argv=None):
         model_means, failure = {}, None
         try:
             drawn_parameters = modulator.load_parameters(drawn_path)
-            sndr = modulator.tone_sndr_db(drawn_parameters)
+            records, frequency, _ = modulator.tone_records(drawn_parameters)
+            sndr = modulator.sndr_db(records, frequency, drawn_parameters.clock_hz)
             say("sndr_db", sndr)
+            say("sndr_hd3_dbc", modulator.harmonic_db(records, frequency, drawn_parameters.clock_hz, 3))
+            quiet, _, _ = modulator.tone_records(drawn_parameters, noise=False, jitter=False)
+            say("sqnr_db", modulator.sndr_db(quiet, frequency, drawn_parameters.clock_hz))
             bins, window_db = modulator.record_checks(drawn_parameters)
             say("band_bins", bins)
             say("window_margin_db", window_db - sndr)

@@ -17,9 +17,10 @@ ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "model" / "decks"
 DESIGN = ROOT / "design" / "loop.toml"
 
-GM_RANGE_V = 0.06
-GM_ORDER = 5
+GM_RANGE_V = 0.14
+GM_ORDER = 7
 SWING_V = 0.35
+NOISE_X1_MAX_V = 0.6
 JITTER_S = 1e-9
 BAND_HZ = (10.0, 1000.0)
 
@@ -129,7 +130,8 @@ def read_table(path, columns, rows=2):
 # parameters from the runs
 
 def gm_parameters(table, amplitude_v):
-    """Polynomial of i_diff against the input, and the third harmonic that it gives at the tone's amplitude."""
+    """Polynomial of i_diff against the input, the third harmonic that it gives at the tone's amplitude,
+    and the fit's largest residual over the current at the edge of the range."""
     vin, current = table["scale"], table["i_diff"]
     if vin.min() > -GM_RANGE_V * 0.999 or vin.max() < GM_RANGE_V * 0.999:
         raise BlockError(f"gm sweep covers {vin.min():.3f} V to {vin.max():.3f} V, not +-{GM_RANGE_V} V")
@@ -137,10 +139,12 @@ def gm_parameters(table, amplitude_v):
     poly = np.polynomial.polynomial.polyfit(vin[inside], current[inside], GM_ORDER)
     if poly[1] <= 0:
         raise BlockError(f"gm sweep gives a slope of {poly[1]:.3e} A/V, so a positive input does not raise x1")
+    residual = np.max(np.abs(current[inside] - np.polynomial.polynomial.polyval(vin[inside], poly)))
+    edge = np.max(np.abs(current[inside]))
     phase = 2 * np.pi * np.arange(4096) / 4096
     spectrum = np.fft.rfft(np.polynomial.polynomial.polyval(amplitude_v * np.sin(phase), poly))
     hd3 = 20 * math.log10(abs(spectrum[3]) / abs(spectrum[1]))
-    return [float(c) for c in poly], hd3
+    return [float(c) for c in poly], hd3, float(residual / edge)
 
 
 def integrator1_parameters(input_table, current_table):
@@ -201,6 +205,39 @@ def noise_parameters(table, band_v):
     return float(white * scale), float(flicker * scale), float(scale)
 
 
+def reference_parameters(quiet_table, signal_table, gm_quiet, gm_signal, tap_sum_a):
+    """Relative noise of the dac's shared reference, white plus 1/f, from the two dac states of the noise run.
+
+    The quiet state (1010, 0 V in) cancels the reference and the signal state (1111, full scale
+    in) carries it on all four taps, so the difference of the two, taken back to current at the
+    virtual grounds with each state's own Gm, is the reference's part at the full tap sum.
+    Returns the white density (1/Hz), the 1/f coefficient and the rms over the band.
+    """
+    frequency = quiet_table["scale"]
+    if len(signal_table["scale"]) != len(frequency) or np.any(np.abs(signal_table["scale"] / frequency - 1) > 1e-9):
+        raise BlockError("the two noise runs are not on the same frequencies")
+    if tap_sum_a <= 0 or gm_quiet <= 0 or gm_signal <= 0:
+        raise BlockError(f"reference noise needs a positive Gm and tap sum, not {gm_quiet:.3e}, {gm_signal:.3e}, {tap_sum_a:.3e}")
+    quiet = (quiet_table["input_density"] * gm_quiet) ** 2
+    signal = (signal_table["input_density"] * gm_signal) ** 2
+    relative = (signal - quiet) / tap_sum_a ** 2
+    band = float(np.sum(np.diff(frequency) * (relative[1:] + relative[:-1]) / 2))
+    if band <= 0:
+        raise BlockError(f"the signal state gives no more noise than the quiet one ({band:.3e} over the band), "
+                         "so the reference's part cannot be sized")
+
+    # the difference may dip under zero at single points, so the fit is weighted by the signal state's power
+    basis = np.vstack([np.ones_like(frequency), 1 / frequency]).T
+    weight = tap_sum_a ** 2 / signal
+    (white, flicker), _ = nnls(basis * weight[:, None], relative * weight)
+    low, high = BAND_HZ
+    fitted = white * (high - low) + flicker * math.log(high / low)
+    if fitted <= 0:
+        raise BlockError(f"reference noise fit gives no noise (white {white:.3e}, flicker {flicker:.3e})")
+    scale = band / fitted
+    return float(white * scale), float(flicker * scale), math.sqrt(band)
+
+
 def dac_parameters(figures):
     main = [figures[f"main{k}_a"] for k in range(4)]
     comp = [figures[f"comp{k}_a"] for k in range(4)]
@@ -238,6 +275,7 @@ def design_loop():
         data = tomllib.load(handle)
     loop, checks = data["loop"], data["checks"]
     return dict(clock_hz=float(loop["clock_hz"]), delay_ts=float(loop["excess_delay_ts"]),
+                full_scale_v=float(loop["full_scale_v"]),
                 amplitude_v=float(loop["full_scale_v"]) * 10 ** (checks["tone_dbfs"] / 20))
 
 
@@ -245,8 +283,9 @@ def run_blocks(site, ngspice="ngspice"):
     """Every block run at the site's corner. Returns the nominal parameters, the mismatch draw and the figures."""
     directory = site["directory"] / "blocks"
     directory.mkdir(parents=True, exist_ok=True)
-    common = dict(HEADER=site["header"], NETLIST=site["netlist"], ROOT=ROOT, VDD=site["vdd_v"])
     loop = design_loop()
+    common = dict(HEADER=site["header"], NETLIST=site["netlist"], ROOT=ROOT, VDD=site["vdd_v"], GM_RANGE=GM_RANGE_V,
+                  FULL_SCALE=loop["full_scale_v"])
     figures = {}
 
     # one ngspice process for each deck, all at once; the dac runs need the virtual grounds'
@@ -264,10 +303,11 @@ def run_blocks(site, ngspice="ngspice"):
         logs = {name: run.result() for name, run in runs.items()}
 
     operating = read_figures(logs["gm_input"], ["vg_cm", "hd3_dbc", "hd3_x1_dbc"])
-    poly, hd3_model = gm_parameters(read_table(directory / "gm_input_dc.txt", ["i_diff"], 11), loop["amplitude_v"])
-    figures.update(gm_in_us=poly[1] * 1e6, hd3_transistor_dbc=operating["hd3_dbc"], hd3_model_dbc=hd3_model,
-                   hd3_x1_dbc=operating["hd3_x1_dbc"],
-                   vg_cm_v=operating["vg_cm"])
+    poly, hd3_model, residual = gm_parameters(read_table(directory / "gm_input_dc.txt", ["i_diff"], 11),
+                                              loop["amplitude_v"])
+    figures.update(gm_in_us=poly[1] * 1e6, gm_range_mv=GM_RANGE_V * 1e3, gm_fit_residual_ppm=residual * 1e6,
+                   hd3_transistor_dbc=operating["hd3_dbc"], hd3_model_dbc=hd3_model,
+                   hd3_x1_dbc=operating["hd3_x1_dbc"], vg_cm_v=operating["vg_cm"])
 
     swing = read_figures(logs["integrator1"], ["gain_high_db", "gain_low_db"])
     c1, leak, dc_gain, pole = integrator1_parameters(
@@ -281,10 +321,17 @@ def run_blocks(site, ngspice="ngspice"):
                                                           read_table(directory / "gm2_ac.txt", ["c2_f", "g2_s"], 1))
     figures.update(gm2_us=gm2 * 1e6, c2_pf=c2 * 1e12, gm2_output_ns=output * 1e9)
 
-    band = read_figures(logs["noise"], ["band_v"])["band_v"]
-    white, flicker, scale = noise_parameters(read_table(directory / "noise.txt", ["input_density"], 10), band)
+    states = read_figures(logs["noise"], ["band_v", "band_signal_v", "x1_op_v", "x1_signal_op_v"])
+    for name in ("x1_op_v", "x1_signal_op_v"):
+        # a railed integrator would void both estimates
+        if abs(states[name]) > NOISE_X1_MAX_V:
+            raise BlockError(f"{logs['noise']}: {name} is {states[name]:.3f} V, outside +-{NOISE_X1_MAX_V} V")
+    band = states["band_v"]
+    quiet_table = read_table(directory / "noise.txt", ["input_density"], 10)
+    white, flicker, scale = noise_parameters(quiet_table, band)
     figures.update(noise_band_uv=band * 1e6, noise_white_nv_rthz=math.sqrt(white) * 1e9,
-                   noise_flicker_nv_rthz_1hz=math.sqrt(flicker) * 1e9, noise_fit_scale=scale)
+                   noise_flicker_nv_rthz_1hz=math.sqrt(flicker) * 1e9, noise_fit_scale=scale,
+                   noise_signal_band_uv=states["band_signal_v"] * 1e6)
 
     taps = {}
     keys = [f"main{k}_a" for k in range(4)] + [f"comp{k}_a" for k in range(4)]
@@ -296,6 +343,13 @@ def run_blocks(site, ngspice="ngspice"):
     figures.update(main_diff_ua=float(np.mean(taps["nominal"][0])) * 1e6,
                    comp_unit_na=sum(taps["nominal"][1]) / (2 * 19) * 1e9,
                    tap_mismatch_max_pct=shift * 100)
+
+    gm_signal = float(np.polynomial.polynomial.polyval(loop["full_scale_v"], np.polynomial.polynomial.polyder(poly)))
+    reference = reference_parameters(quiet_table, read_table(directory / "noise_signal.txt", ["input_density"], 10),
+                                     poly[1], gm_signal, sum(taps["nominal"][0]))
+    figures.update(reference_white_ppm_rthz=math.sqrt(reference[0]) * 1e6,
+                   reference_flicker_ppm_rthz_1hz=math.sqrt(reference[1]) * 1e6,
+                   reference_band_ppm=reference[2] * 1e6)
 
     ra, rb, node = summer_parameters(read_figures(logs["summer"], ["ra_ohm", "rb_ohm"]),
                                      read_table(directory / "summer_ac.txt", ["h_real", "h_imag"], 2))
@@ -310,6 +364,7 @@ def run_blocks(site, ngspice="ngspice"):
         "summer": {"ra_ohm": ra, "rb_ohm": rb, "node_f": node},
         "dac": {"main_diff_a": taps["nominal"][0], "comp_diff_a": taps["nominal"][1]},
         "noise": {"white_v2_hz": white, "flicker_v2": flicker, "band_v": band},
+        "dac_reference": {"white_per_hz": reference[0], "flicker": reference[1], "band_rms": reference[2]},
         "jitter_s": JITTER_S,
     }
     drawn = json.loads(json.dumps(parameters))

@@ -55,6 +55,9 @@ class Parameters:
     flicker_v2: float
     band_v: float
     jitter_s: float
+    reference_white_hz: float = 0.0
+    reference_flicker: float = 0.0
+    reference_band: float = 0.0
     full_scale_v: float = 0.1
 
     @property
@@ -76,12 +79,14 @@ SCHEMA = {
     "summer": {"ra_ohm": float, "rb_ohm": float, "node_f": float},
     "dac": {"main_diff_a": list, "comp_diff_a": list},
     "noise": {"white_v2_hz": float, "flicker_v2": float, "band_v": float},
+    "dac_reference": {"white_per_hz": float, "flicker": float, "band_rms": float},
     "jitter_s": float,
 }
 
 POSITIVE = ["clock_hz", "vdd_v", "gm_input.range_v", "integrator1.c1_f", "integrator2.c2_f",
             "summer.ra_ohm", "summer.rb_ohm", "summer.node_f"]
-NOT_NEGATIVE = ["integrator1.leak_hz", "noise.white_v2_hz", "noise.flicker_v2", "noise.band_v", "jitter_s"]
+NOT_NEGATIVE = ["integrator1.leak_hz", "noise.white_v2_hz", "noise.flicker_v2", "noise.band_v",
+                "dac_reference.white_per_hz", "dac_reference.flicker", "dac_reference.band_rms", "jitter_s"]
 
 
 def finite(value):
@@ -144,6 +149,10 @@ def load_parameters(path):
     noise_shape = values["noise.white_v2_hz"] + values["noise.flicker_v2"]
     if values["noise.band_v"] > 0 and noise_shape == 0:
         raise ModelError(f"{path}: noise.band_v is set but noise.white_v2_hz and noise.flicker_v2 are both zero")
+    reference_shape = values["dac_reference.white_per_hz"] + values["dac_reference.flicker"]
+    if values["dac_reference.band_rms"] > 0 and reference_shape == 0:
+        raise ModelError(f"{path}: dac_reference.band_rms is set but dac_reference.white_per_hz and "
+                         "dac_reference.flicker are both zero")
 
     return Parameters(
         corner=values["corner"], temp_c=values["temp_c"], vdd_v=values["vdd_v"], clock_hz=values["clock_hz"],
@@ -153,7 +162,9 @@ def load_parameters(path):
         x1_v=x1, i2_diff_a=current, c2_f=values["integrator2.c2_f"], ra_ohm=values["summer.ra_ohm"],
         rb_ohm=values["summer.rb_ohm"], node_f=values["summer.node_f"], main_diff_a=values["dac.main_diff_a"],
         comp_diff_a=values["dac.comp_diff_a"], white_v2_hz=values["noise.white_v2_hz"],
-        flicker_v2=values["noise.flicker_v2"], band_v=values["noise.band_v"], jitter_s=values["jitter_s"])
+        flicker_v2=values["noise.flicker_v2"], band_v=values["noise.band_v"], jitter_s=values["jitter_s"],
+        reference_white_hz=values["dac_reference.white_per_hz"], reference_flicker=values["dac_reference.flicker"],
+        reference_band=values["dac_reference.band_rms"])
 
 
 def parameters_json(parameters):
@@ -168,6 +179,8 @@ def parameters_json(parameters):
         "summer": {"ra_ohm": p.ra_ohm, "rb_ohm": p.rb_ohm, "node_f": p.node_f},
         "dac": {"main_diff_a": list(p.main_diff_a), "comp_diff_a": list(p.comp_diff_a)},
         "noise": {"white_v2_hz": p.white_v2_hz, "flicker_v2": p.flicker_v2, "band_v": p.band_v},
+        "dac_reference": {"white_per_hz": p.reference_white_hz, "flicker": p.reference_flicker,
+                          "band_rms": p.reference_band},
         "jitter_s": p.jitter_s,
     }
 
@@ -235,23 +248,37 @@ def hd3_db(poly_a, amplitude):
     return 20 * math.log10(third / fundamental)
 
 
-def input_noise(parameters, samples, rng):
-    """Input-referred noise, one value per period, shaped as white_v2_hz + flicker_v2 / f.
-
-    The sequence is scaled so that its power over 10 Hz to 1 kHz is exactly band_v squared.
-    """
-    if parameters.band_v == 0:
+def coloured_noise(white, flicker, band, samples, period_s, rng):
+    """One value per period, shaped as white + flicker / f and scaled so that its power over 10 Hz
+    to 1 kHz is exactly band squared."""
+    if band == 0:
         return np.zeros(samples)
-    frequencies = np.fft.rfftfreq(samples, parameters.period_s)
+    frequencies = np.fft.rfftfreq(samples, period_s)
     density = np.zeros(len(frequencies))
-    density[1:] = parameters.white_v2_hz + parameters.flicker_v2 / frequencies[1:]
+    density[1:] = white + flicker / frequencies[1:]
     spectrum = np.sqrt(density) * (rng.standard_normal(len(frequencies)) + 1j * rng.standard_normal(len(frequencies)))
     spectrum[0] = 0
     if samples % 2 == 0:
         spectrum[-1] = spectrum[-1].real
     in_band = (frequencies >= 10) & (frequencies <= 1000)
     band_power = 2 * np.sum(np.abs(spectrum[in_band]) ** 2) / samples ** 2
-    return np.fft.irfft(spectrum * (parameters.band_v / math.sqrt(band_power)), samples)
+    return np.fft.irfft(spectrum * (band / math.sqrt(band_power)), samples)
+
+
+def input_noise(parameters, samples, rng):
+    """Input-referred noise of the blocks with the dac's reference cancelled, one value per period."""
+    p = parameters
+    return coloured_noise(p.white_v2_hz, p.flicker_v2, p.band_v, samples, p.period_s, rng)
+
+
+def reference_noise(parameters, samples, rng):
+    """Relative noise of the dac's shared reference, one value per period.
+
+    Every tap current, main and compensation, is the reference's copy, so each one moves by this
+    same factor; the white part runs up to half the clock and folds with the taps' switching.
+    """
+    p = parameters
+    return coloured_noise(p.reference_white_hz, p.reference_flicker, p.reference_band, samples, p.period_s, rng)
 
 
 def band_power(sequence, clock_hz, band_hz=(10, 1000)):
@@ -341,6 +368,8 @@ def reset_state(parameters):
 def run(parameters, vin, seed=1, noise=True, jitter=True, reset_cycles=0, lead_in=False):
     """Bits (+1/-1) and the peak |x1| and |x2| (differential) of one record.
 
+    With noise, the input carries the blocks' noise and every tap current the reference's factor.
+
     The delay chain starts at its reset pattern and holds it over the first reset_cycles DAC
     edges.  With lead_in, the record starts at a falling edge, half a period ahead of the first
     decision, as the loop testbench does.
@@ -348,10 +377,15 @@ def run(parameters, vin, seed=1, noise=True, jitter=True, reset_cycles=0, lead_i
     p = parameters
     vin = np.asarray(vin, dtype=float)
     samples = len(vin)
-    noise_rng, jitter_rng = (np.random.default_rng(s) for s in np.random.SeedSequence(seed).spawn(2))
+    # the third stream leaves the first two, and every record made before it, as they were
+    noise_rng, jitter_rng, reference_rng = (np.random.default_rng(s) for s in np.random.SeedSequence(seed).spawn(3))
     if noise:
         vin = vin + input_noise(p, samples, noise_rng)
     drive = gm_current(p, vin).tolist()
+    if noise and p.reference_band > 0:
+        factor = (1 + reference_noise(p, samples, reference_rng)).tolist()
+    else:
+        factor = [1.0] * samples
     edges = (jitter_rng.standard_normal(samples) * p.jitter_s).tolist() if jitter and p.jitter_s > 0 else None
 
     table_x, table_i, table_slopes, slope = gm2_table(p)
@@ -385,25 +419,27 @@ def run(parameters, vin, seed=1, noise=True, jitter=True, reset_cycles=0, lead_i
         peak2 = max(peak2, abs(x2))
 
     if lead_in:
-        integrate(1, drive[0] - main[state], comp[state])
+        integrate(1, drive[0] - main[state] * factor[0], comp[state] * factor[0])
 
     for n in range(samples):
+        scale = factor[n]
+
         # comparator, rising edge
         bit = 1 if y >= 0 else -1
         bits[n] = bit
-        integrate(0, drive[n] - main[state], comp[state])
+        integrate(0, drive[n] - main[state] * scale, comp[state] * scale)
 
         # delay chain, falling edge
         if n >= reset_cycles:
             new = ((state << 1) | (bit > 0)) & mask
             if edges is not None and new != state:
                 # a late edge lets the old taps run on, so the difference acts as a charge on C1 and an area on y
-                late = edges[n]
+                late = edges[n] * scale
                 x1 -= (main[state] - main[new]) * late / c1
                 y -= (comp[state] - comp[new]) * late / tau
             state = new
 
-        integrate(1, drive[n] - main[state], comp[state])
+        integrate(1, drive[n] - main[state] * scale, comp[state] * scale)
 
     return np.array(bits, dtype=float), (peak1, peak2)
 

@@ -177,6 +177,50 @@ def test_input_noise_sets_sndr(ideal):
     assert modulator.sndr_db(records, frequency, CLOCK) == pytest.approx(expected, abs=1)
 
 
+# dac reference noise
+
+def referenced(parameters, white, flicker, band):
+    quiet = replace(parameters, white_v2_hz=0.0, flicker_v2=0.0, band_v=0.0)
+    return replace(quiet, reference_white_hz=white, reference_flicker=flicker, reference_band=band)
+
+
+def in_band_error(parameters, vin, seed=3):
+    bits, _ = modulator.run(parameters, np.full(SAMPLES, vin), seed=seed, jitter=False)
+    return modulator.band_power(bits - bits.mean(), CLOCK), bits
+
+
+# the ideal loop makes idle tones near -70 dB at a dc input, so the reference noise is made large
+# enough to stand well over them; the inputs are no simple fractions of full scale
+
+@pytest.mark.parametrize("vin", [0.0437, -0.0437, 0.02185])
+def test_reference_flicker_scales_with_the_signal(ideal, vin):
+    # the taps balance the input with (1 + n) times their sum, so the mean of the bits moves by -m n
+    band = 1e-2
+    power, _ = in_band_error(referenced(ideal, 0.0, 1.0, band), vin)
+    m = vin / ideal.full_scale_v
+    assert power == pytest.approx((m * band) ** 2, rel=0.1)
+
+
+@pytest.mark.parametrize("vin", [0.0137, -0.0311])
+def test_reference_white_folds_with_the_tap_sum(ideal, vin):
+    # white reference noise times the switching tap sum lands in the band with the mean square of
+    # the tap sum over each period, whose halves hold the old and the new state
+    band = 1e-2
+    power, bits = in_band_error(referenced(ideal, 1.0, 0.0, band), vin)
+    taps = np.convolve(bits, np.ones(4) / 4)[3:SAMPLES]
+    period = (taps[1:] + taps[:-1]) / 2
+    assert power == pytest.approx(band ** 2 * np.mean(period ** 2), rel=0.2)
+    assert np.mean(period ** 2) > 2 * (vin / ideal.full_scale_v) ** 2
+
+
+def test_reference_noise_goes_with_the_noise_switch(ideal):
+    loud = referenced(ideal, 1.0, 1.0, 1e-2)
+    tone = fir_fit.tone(0.05, CYCLES, 4096)
+    quiet_bits = modulator.simulate(replace(loud, reference_band=0.0), tone, noise=True, jitter=False)
+    assert np.array_equal(modulator.simulate(loud, tone, noise=False, jitter=False), quiet_bits)
+    assert not np.array_equal(modulator.simulate(loud, tone, noise=True, jitter=False), quiet_bits)
+
+
 # clock jitter
 
 @pytest.fixture(scope="module")
@@ -245,6 +289,10 @@ def test_parameters_file_loads():
     assert len(parameters.x1_v) == len(parameters.i2_diff_a) == 25
     assert parameters.jitter_s == pytest.approx(1e-9)
     assert modulator.parameters_json(parameters)["integrator2"]["c2_f"] == pytest.approx(76.4e-12)
+    assert parameters.range_v == pytest.approx(0.14)
+    assert (parameters.reference_white_hz, parameters.reference_flicker, parameters.reference_band) == (
+        pytest.approx(4.5e-13), pytest.approx(1e-10), pytest.approx(3e-5))
+    assert modulator.parameters_json(parameters)["dac_reference"]["band_rms"] == pytest.approx(3e-5)
 
 
 def test_parameters_file_loop_runs():
@@ -259,6 +307,9 @@ def test_parameters_file_loop_runs():
     ("model_no_c1.json", r"integrator1\.c1_f is missing"),
     ("model_text_jitter.json", "jitter_s must be a finite number"),
     ("model_x1_not_rising.json", r"integrator2\.x1_v must rise strictly"),
+    ("model_no_reference.json", "dac_reference is missing"),
+    ("model_reference_negative.json", r"dac_reference\.flicker must not be negative"),
+    ("model_reference_no_shape.json", "dac_reference.band_rms is set but"),
 ])
 def test_bad_parameters_file_fails(name, message):
     with pytest.raises(modulator.ModelError, match=message) as error:
@@ -272,3 +323,41 @@ def test_sweep_reports_bad_parameters(tmp_path):
     assert run.returncode == 2
     assert "not valid JSON" in run.stderr
     assert not (tmp_path / "sweep.csv").exists()
+
+
+def test_sweep_rows_and_limits(tmp_path):
+    import sweep
+    out = tmp_path / "sweep.csv"
+    assert sweep.main(["--case", "tt", "--low", "-6", "--high", "-5", "--out", str(out)]) == 0
+    lines = [line for line in out.read_text().splitlines() if not line.startswith("#")]
+    assert lines[0].split(",") == sweep.FIELDS
+    rows = [dict(zip(sweep.FIELDS, line.split(","))) for line in lines[1:]]
+    assert [row["dbfs"] for row in rows] == ["-6", "-5"]
+    for row in rows:
+        # the ideal loop's SQNR carries no noise and jitter, so it lies over the SNDR; its HD3 is the loop's own
+        assert float(row["sqnr_db"]) > float(row["sndr_db"])
+        assert -130 < float(row["hd3_quiet_dbc"]) < -60
+        assert row["status"] == "ok"
+
+
+def sweep_rows(figures):
+    return [dict(dbfs=str(dbfs), sndr_db=str(sndr), status=status) for dbfs, sndr, status in figures]
+
+
+@pytest.mark.parametrize("figures, limit", [
+    ([(-3, 80.0, "ok"), (-2, 81.0, "ok"), (-1, 50.0, "ok"), (0, 81.0, "ok")], -2),
+    ([(-3, 81.0, "ok"), (-2, 80.0, "ok"), (-1, 79.0, "ok"), (0, 50.0, "x1 beyond its swing")], -1),
+    ([(0, 50.0, "x1 beyond its swing"), (-3, 80.0, "ok"), (-2, 70.5, "ok")], -2),
+])
+def test_sweep_stable_limit(figures, limit):
+    import sweep
+    rows = sweep_rows(figures)
+    sweep.mark_collapse(rows)
+    assert sweep.stable_limit(rows) == limit
+
+
+def test_sweep_collapse_only_above_the_best():
+    import sweep
+    rows = sweep_rows([(-20, 60.0, "ok"), (-6, 81.0, "ok"), (-1, 70.9, "ok"), (0, 71.1, "ok")])
+    sweep.mark_collapse(rows)
+    assert [row["status"] for row in rows] == ["ok", "ok", "SNDR collapsed", "ok"]

@@ -1,5 +1,6 @@
 import math
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import bench  # noqa: E402
 import blocks  # noqa: E402
+import modulator  # noqa: E402
 from blocks import BlockError  # noqa: E402
 
 
@@ -70,10 +72,39 @@ def sweep_table(poly):
 @pytest.mark.parametrize("a3", [-0.01, 0.02])
 def test_cubic_transfer_gives_its_hd3(a3):
     gm, amplitude = 70e-6, 0.05
-    poly, hd3 = blocks.gm_parameters(sweep_table([0.0, gm, 0.0, a3 * gm]), amplitude)
+    poly, hd3, residual = blocks.gm_parameters(sweep_table([0.0, gm, 0.0, a3 * gm]), amplitude)
     assert poly[1] == pytest.approx(gm, rel=1e-9)
     expected = 20 * math.log10(abs(a3) * amplitude ** 2 / 4 / (1 + 3 * a3 * amplitude ** 2 / 4))
     assert hd3 == pytest.approx(expected, abs=0.05)
+    assert residual < 1e-9
+
+
+def test_clipped_transfer_shows_in_the_residual():
+    # a transfer that saturates at 100 mV cannot be a polynomial of the fit's order
+    vin = np.linspace(-blocks.GM_RANGE_V, blocks.GM_RANGE_V, 71)
+    table = {"scale": vin, "i_diff": 70e-6 * np.clip(vin, -0.1, 0.1)}
+    _, _, residual = blocks.gm_parameters(table, 0.05)
+    assert residual > 1e-3
+
+
+def test_fit_holds_a_full_scale_input():
+    # the fit's range reaches past 0 dBFS, so the model no longer holds a full-scale input at the edge
+    gm, a3 = 70e-6, -0.05
+    transfer = [0.0, gm, 0.0, a3 * gm]
+    poly, _, _ = blocks.gm_parameters(sweep_table(transfer), 0.05)
+    parameters = replace(modulator.ideal_parameters(ROOT / "design" / "loop.toml", "tt"),
+                         poly_a=tuple(poly), range_v=blocks.GM_RANGE_V)
+    for vin in (-0.1, 0.1, 0.1 * 10 ** (2 / 20)):
+        exact = np.polynomial.polynomial.polyval(vin, transfer)
+        assert modulator.gm_current(parameters, vin) == pytest.approx(exact, rel=1e-9)
+        assert modulator.gm_current(parameters, vin) != pytest.approx(modulator.gm_current(parameters, 0.06 * np.sign(vin)))
+
+
+def test_sweep_deck_spans_the_fit():
+    values = dict(HEADER="h", NETLIST="n", ROOT=ROOT, VDD=1.8, GM_RANGE=blocks.GM_RANGE_V, DIR="/run")
+    deck = blocks.render((blocks.DECKS / "gm_sweep.sp").read_text(), values)
+    assert f"dc Vdiff_held -{blocks.GM_RANGE_V} {blocks.GM_RANGE_V} " in deck
+    assert blocks.GM_RANGE_V >= 0.12
 
 
 def test_falling_transfer_fails():
@@ -84,7 +115,7 @@ def test_falling_transfer_fails():
 def test_short_sweep_fails():
     table = sweep_table([0.0, 70e-6])
     table = {key: value[10:-10] for key, value in table.items()}
-    with pytest.raises(BlockError, match="not \\+-0.06 V"):
+    with pytest.raises(BlockError, match=f"not \\+-{blocks.GM_RANGE_V} V"):
         blocks.gm_parameters(table, 0.05)
 
 
@@ -117,6 +148,53 @@ def test_flicker_only_noise_gives_no_negative_white():
     white, flicker, _ = blocks.noise_parameters(table, 1e-6)
     assert white == 0
     assert flicker > 0
+
+
+# the dac reference's share, from the two dac states of the noise run
+
+FREQUENCY = np.logspace(1, 3, 41)
+GM, TAPS = 70e-6, 7e-6
+
+
+def state_tables(quiet_v2, relative_white, relative_flicker, gm_signal=GM, taps=TAPS):
+    """Input-referred densities of the two states, the signal state carrying a known relative tap noise."""
+    quiet = np.full_like(FREQUENCY, quiet_v2)
+    relative = relative_white + relative_flicker / FREQUENCY
+    signal = (quiet * GM ** 2 + relative * taps ** 2) / gm_signal ** 2
+    return ({"scale": FREQUENCY, "input_density": np.sqrt(quiet)},
+            {"scale": FREQUENCY.copy(), "input_density": np.sqrt(signal)})
+
+
+def test_reference_noise_from_two_states():
+    white, flicker = 3e-13, 1e-10
+    quiet, signal = state_tables((35e-9) ** 2, white, flicker)
+    fitted_white, fitted_flicker, band = blocks.reference_parameters(quiet, signal, GM, GM, TAPS)
+    assert fitted_white == pytest.approx(white, rel=0.01)
+    assert fitted_flicker == pytest.approx(flicker, rel=0.01)
+    assert band == pytest.approx(math.sqrt(white * 990 + flicker * math.log(100)), rel=0.01)
+
+
+def test_reference_noise_uses_each_state_gm_and_the_tap_sum():
+    white, flicker = 3e-13, 1e-10
+    quiet, signal = state_tables((35e-9) ** 2, white, flicker, gm_signal=0.8 * GM, taps=2 * TAPS)
+    fitted_white, fitted_flicker, _ = blocks.reference_parameters(quiet, signal, GM, 0.8 * GM, 2 * TAPS)
+    assert fitted_white == pytest.approx(white, rel=0.01)
+    assert fitted_flicker == pytest.approx(flicker, rel=0.01)
+    halved = blocks.reference_parameters(quiet, signal, GM, 0.8 * GM, 4 * TAPS)
+    assert halved[0] == pytest.approx(white / 4, rel=0.01)
+
+
+def test_reference_noise_of_swapped_states_fails():
+    quiet, signal = state_tables((35e-9) ** 2, 3e-13, 1e-10)
+    with pytest.raises(BlockError, match="no more noise"):
+        blocks.reference_parameters(signal, quiet, GM, GM, TAPS)
+
+
+def test_reference_noise_on_other_frequencies_fails():
+    quiet, signal = state_tables((35e-9) ** 2, 3e-13, 1e-10)
+    signal = {"scale": signal["scale"] * 1.1, "input_density": signal["input_density"]}
+    with pytest.raises(BlockError, match="same frequencies"):
+        blocks.reference_parameters(quiet, signal, GM, GM, TAPS)
 
 
 def test_summer_values_from_its_runs():

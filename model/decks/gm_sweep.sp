@@ -52,9 +52,11 @@ alter Vholdn dc = $&vg_cm
 * the sweep needs far tighter tolerances than the default, because the third
 * harmonic sits near 1e-4 of the fundamental; the current into the held outputs
 * is the current that the transconductor delivers. only the held copy is swept,
-* because ota1 at 0.64 V into 150 kOhm stopped the sweep at slow_cold.
+* because ota1 at 0.64 V into 150 kOhm stopped the sweep at slow_cold. the sweep
+* reaches past full scale, so that the model never holds an input at its edge; each
+* point costs about 1.5 s, and 4 mV steps fit the polynomial as well as 2 mV steps.
 option reltol=1e-7 abstol=1e-16 vntol=1e-10
-dc Vdiff_held -0.06 0.06 0.002
+dc Vdiff_held -@GM_RANGE@ @GM_RANGE@ 0.004
 let i_diff = i(Vholdp) - i(Vholdn)
 wrdata @DIR@/gm_input_dc.txt i_diff
 

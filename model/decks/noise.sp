@@ -1,4 +1,4 @@
-first integrator input-referred noise density with its dac, circuit of the noise bench
+first integrator input-referred noise density with its dac, circuit of the noise bench, in two dac states
 
 .include @HEADER@
 .include @NETLIST@
@@ -22,7 +22,10 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
+let high = @VDD@
 
+* reset pattern 1010 with 0 V in, where the tap signs sum to zero and the
+* shared reference's noise cancels
 op
 let x1_op_v = v(x1p) - v(x1n)
 print x1_op_v
@@ -37,5 +40,30 @@ let input_power = integ(input_density^2)
 let band_v = sqrt(input_power[length(input_power) - 1])
 print band_v
 wrdata @DIR@/noise.txt input_density
+
+* every tap at +1 (1111) with full scale in, +100 mV, which the taps balance: the
+* reference's noise now adds on all four taps
+let inp_signal = 0.9 + @FULL_SCALE@/2
+let inn_signal = 0.9 - @FULL_SCALE@/2
+alter Vq1 dc = $&high
+alter Vq3 dc = $&high
+alter Vqb1 dc = 0
+alter Vqb3 dc = 0
+alter Vinp dc = $&inp_signal
+alter Vinn dc = $&inn_signal
+op
+let x1_signal_op_v = v(x1p) - v(x1n)
+print x1_signal_op_v
+
+ac dec 20 10 1k
+let gain = mag(v(x1p) - v(x1n))
+
+noise v(x1p, x1n) Vinp dec 20 10 1k 1
+setplot noise3
+let input_density = onoise_spectrum/ac2.gain
+let input_power = integ(input_density^2)
+let band_signal_v = sqrt(input_power[length(input_power) - 1])
+print band_signal_v
+wrdata @DIR@/noise_signal.txt input_density
 .endc
 .end
