@@ -14,16 +14,16 @@ Vgmp gmp vgp 0
 Vgmn gmn vgn 0
 xota vgp vgn x1p x1n vcm ib_ota VDD 0 ota1
 
-* dac held at the reset pattern q = 1, 0, 1, 0; a deck moves it to another state by
-* altering these sources, qb always the complement of q
-Vq0 q0 0 {vdd}
-Vq1 q1 0 0
-Vq2 q2 0 {vdd}
-Vq3 q3 0 0
-Vqb0 qb0 0 0
-Vqb1 qb1 0 {vdd}
-Vqb2 qb2 0 0
-Vqb3 qb3 0 {vdd}
+* dac held at the reset pattern q = 1, 0, 1, 0, a high gate on VDD as the delay chain drives it;
+* a deck moves it to another state by altering these gains, qb always the complement of q
+Eq0 q0 0 VDD 0 1
+Eq1 q1 0 VDD 0 0
+Eq2 q2 0 VDD 0 1
+Eq3 q3 0 VDD 0 0
+Eqb0 qb0 0 VDD 0 0
+Eqb1 qb1 0 VDD 0 1
+Eqb2 qb2 0 VDD 0 0
+Eqb3 qb3 0 VDD 0 1
 xsw q0 q1 q2 q3 qb0 qb1 qb2 qb3
 + imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
 + vgp vgn yp yn VDD 0 dac_switches

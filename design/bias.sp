@@ -5,25 +5,33 @@
 * w/l of 20 keeps 1 uA in weak inversion, so the current tracks n UT / R
 XMcore_n1 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcore_n2 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* nine times the diode, ln 9 across nine resistor units gives 1 uA at tt
-XMcore_k1 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k2 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k3 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k4 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k5 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k6 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k7 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k8 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k9 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k10 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k11 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k12 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k13 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k14 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k15 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k16 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k17 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMcore_k18 pg ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* eleven times the diode, ln 11 across nine resistor units gives 1 uA at tt
+* the cascode on VREF holds the drains of these units still, since at l=1 they would let
+* the core current follow the supply by about 12 %/V, which reaches the input Gm's tail;
+* with their drains lower, eleven units and not nine give the same 1 uA
+XMcore_kc pg VREF kd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMcore_k1 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k2 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k3 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k4 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k5 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k6 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k7 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k8 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k9 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k10 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k11 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k12 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k13 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k14 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k15 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k16 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k17 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k18 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k19 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k20 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k21 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMcore_k22 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XRcore1 rc rc1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRcore2 rc1 rc2 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRcore3 rc2 rc3 VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -65,12 +73,12 @@ XMib_gm2_1 ib_gm2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16
 * two core diode units, 1 uA
 XMtail1 tail ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMtail2 tail ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* 32 um2 each for offset, near weak inversion at 0.5 uA
-XMin_ref ao VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMin_fb ad vcm tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* lvt loads keep ao high enough for the input pair at slow_cold
-XMload_d ad ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMload_o ao ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 128 um2 each for offset and flicker, near weak inversion at 0.5 uA
+XMin_ref ao VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMin_fb ad vcm tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* lvt loads keep ao high enough for the input pair at slow_cold, l=8 for their flicker
+XMload_d ad ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMload_o ao ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * miller capacitor around the pass device, 3.2 pF
 XCcomp ao vcmvg sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
@@ -78,8 +86,10 @@ XCcomp ao vcmvg sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * Rref is driven from a pmos pass device and not from the nmos that sinks iref, because the
 * dac reference diode leaves less than 0.7 V for that nmos at slow_cold, under the 0.9 V of Rref.
 * 3 uA a unit, the copy below matches it with its drain held near the same 1.0 V
-XMpass1 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XMpass2 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* 800 um2 for flicker, since every tap of the dac carries the copy's noise; w/l of 2 keeps
+* ao near 0.74 V at slow_cold, where the amplifier still has gain
+XMpass1 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMpass2 vcmvg ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * two units above Rref put vcmvg at 19.5/17.5 of VREF
 XRtop1 vcmvg top1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRtop2 top1 vcm VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -105,12 +115,13 @@ XRref18a ref17 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
 XRref18b ref17 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
 
 * iref sink
-* half of the pass device, 3 uA
-XMcopy nd ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* half of the pass devices, 3 uA
+XMcopy nd ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * each leg is a self-cascode over eight resistor units (0.2 V at 3 uA), so the sink holds
-* its ratio while iref moves from 0.7 V to 1.3 V across the corners
-XMsink_dc nd nd sinkm_d VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMsink_d sinkm_d nd sinks_d VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* its ratio while iref moves from 0.7 V to 1.3 V across the corners; 320 um2 a leg for
+* flicker, with the upper device at 400 um2 so that it adds little of its own
+XMsink_dc nd nd sinkm_d VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsink_d sinkm_d nd sinks_d VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRsink_d1 sinks_d sinkd1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d2 sinkd1 sinkd2 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d3 sinkd2 sinkd3 VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -119,8 +130,8 @@ XRsink_d5 sinkd4 sinkd5 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d6 sinkd5 sinkd6 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d7 sinkd6 sinkd7 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d8 sinkd7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
-XMsink_ac iref nd sinkm_a VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMsink_a sinkm_a nd sinks_a VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_ac iref nd sinkm_a VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsink_a sinkm_a nd sinks_a VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRsink_a1 sinks_a sinka1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a2 sinka1 sinka2 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a3 sinka2 sinka3 VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -129,8 +140,8 @@ XRsink_a5 sinka4 sinka5 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a6 sinka5 sinka6 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a7 sinka6 sinka7 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a8 sinka7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
-XMsink_bc iref nd sinkm_b VSS sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMsink_b sinkm_b nd sinks_b VSS sky130_fd_pr__nfet_01v8 w=8 l=20 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMsink_bc iref nd sinkm_b VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsink_b sinkm_b nd sinks_b VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRsink_b1 sinks_b sinkb1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_b2 sinkb1 sinkb2 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_b3 sinkb2 sinkb3 VSS sky130_fd_pr__res_high_po w=2 l=50

@@ -22,7 +22,6 @@ set num_threads=1
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-let high = @VDD@
 
 * reset pattern 1010 with 0 V in, where the tap signs sum to zero and the
 * shared reference's noise cancels
@@ -45,10 +44,10 @@ wrdata @DIR@/noise.txt input_density
 * reference's noise now adds on all four taps
 let inp_signal = 0.9 + @FULL_SCALE@/2
 let inn_signal = 0.9 - @FULL_SCALE@/2
-alter Vq1 dc = $&high
-alter Vq3 dc = $&high
-alter Vqb1 dc = 0
-alter Vqb3 dc = 0
+alter @Eq1[gain] = 1
+alter @Eq3[gain] = 1
+alter @Eqb1[gain] = 0
+alter @Eqb3[gain] = 0
 alter Vinp dc = $&inp_signal
 alter Vinn dc = $&inn_signal
 op
