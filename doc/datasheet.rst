@@ -245,19 +245,31 @@ Typical curves
 
 .. figure:: sndr_against_amplitude.png
 
-   SNDR against input amplitude over 10 Hz to 1 kHz from the model at the same
-   case, four records pooled at each level, as recorded in
-   ``doc/model_sweep.csv``. The Gm's polynomial is fitted over +-60 mV
-   (-4.4 dBFS), and the model holds the input at that edge beyond it, so the
-   three points above (crosses) say nothing about the circuit. Made by
-   ``model/sweep.py`` and ``model/plots.py`` (``make datasheet-plots``).
+   SNDR, SQNR (noise and jitter off) and HD3 against input amplitude over
+   10 Hz to 1 kHz from the model at the highest R x C, with tt in light
+   lines, four records pooled at each level, as recorded in
+   ``doc/model_sweep.csv`` and ``doc/model_sweep_tt.csv``. The Gm's polynomial
+   is fitted over +-140 mV. The loop overloads at 0 dBFS. The dips at -8 dBFS
+   and from -5 dBFS to -2 dBFS at the highest R x C are the single-bit loop's
+   own third harmonic (73.4 dB at -4 dBFS). Made by ``model/sweep.py`` and
+   ``model/plots.py`` (``make datasheet-plots``).
 
 .. figure:: noise_density.png
 
    Input-referred noise density of the first integrator with its DAC from
-   ``.noise`` on the schematic at the same case, and the white plus 1/f fit
-   that the model draws its noise sequence from. Made by ``model/plots.py``
+   ``.noise`` on the schematic at the same case, with the DAC at 1010 and 0 V
+   and at 1111 and +100 mV, and the white plus 1/f fit that the model draws
+   its noise sequence from. Made by ``model/plots.py``
    (``make datasheet-plots``).
+
+.. figure:: spectrum_transistors.png
+
+   Bitstream spectra of the transistor loop with the extracted array (solid)
+   and of the model on the same input with noise and jitter off (dashed),
+   8192 cycles, Hann window, 250 Hz at -6 dBFS at tt and at -8 dBFS at the
+   highest R x C. The transistor runs are from the tree before the DAC
+   reference's mend, with device noise silent in the transient. Made by
+   ``spectrum/spectrum.py`` (``make spectrum``), figures in the design notes.
 
 .. figure:: dac_array_layout.png
 

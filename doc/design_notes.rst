@@ -550,3 +550,179 @@ converged (see the note on the start-up bench's operating point). With the
 bench mended the case gives 7.15 us. The earlier runs of the first cut (fast_hot at 1.62 V, and the
 0.8 V common mode with a 120% input at slow_cold, -77.0 dBc with each tail sink
 above 0.144 V) were made on the old scaling and were not repeated.
+
+DAC reference in its signal states
+----------------------------------
+
+Noise and supply rejection at 1111
+  The DAC's shared reference (the bias's Iref copy and pass devices, its sink
+  legs, the array's feed and sink diode) carries every tap, so its noise and
+  its supply-dependent current reach the virtual grounds in proportion to the
+  sum of the tap signs. The noise and PSRR benches held the reset pattern
+  1010, where that sum is zero, and read 2.38 uV and 165 dB at tt. At 1111
+  with the +100 mV that balances it they read 3.84 uV (4.12 uV at the highest
+  R x C, over the 3.5 uV limit) and 62.3 dB. The benches now judge the worse
+  of 1010 with 0 V and 1111 with +100 mV, and print 1110 with +50 mV beside
+  them. The switch gates of these benches follow VDD, as the delay chain's
+  outputs do.
+
+  At 1111 the excess noise power at tt came from ``XMcopy`` (32%), the pass
+  devices (16%), the array's sink diode (21%), the bias sink legs (17%), the
+  regulation amplifier (6%), the bias core through the input Gm's tail (5%)
+  and the feed (3%). The supply reached the taps by three paths, found by
+  feeding parts of the circuit from a quiet copy of the supply: the input Gm's
+  gain through ``ib_gm`` (56 dB alone), the DAC's own output conductance
+  (62.8 dB alone) and Iref through the bias (81 dB alone). The core current
+  followed the supply by 12.5 %/V, because its l = 1 units had their drains
+  on pg.
+
+  Fix in the bias: the core units are cascoded on VREF, with eleven units in
+  place of nine to keep 1 uA; the copy and pass devices are w = 40, l = 20
+  (800 um2), at a w/l that keeps the amplifier's output near 0.74 V at
+  slow_cold; the amplifier pair is w = 16, l = 8 with loads at l = 8; the sink
+  legs are w = 16, l = 20 under w = 40, l = 10 cascodes. The noise at 1111
+  went to 3.20 uV at tt and 3.49 uV at the highest R x C, and the worst PSRR
+  over 20 mismatch samples a corner to 63.8 dB (slow_cold). Power at tt is
+  244.4 uW, start-up 11.75 us at slow_cold, the bias loop's phase margin
+  51.3 deg at fast_hot (``signoff sim`` of each bench, extracted array).
+
+  Attempts on the way (noise at 1111 and ratio at tt unless named): copy and
+  pass at w = 4, l = 20, 3.34 uV and 1.40, with the amplifier's output at
+  0.58 V; at w = 8, l = 20, 3.36 uV and 1.41, and w = 16 gained nothing;
+  sink legs at w = 4, l = 20, 3.41 uV; the core cascode, PSRR from 62.3 to
+  64.6 dB; the DAC cascode devices at l = 2, 5 or 20, no change of the DAC's
+  own path (60.8 to 61.0 dB at slow_cold); the array's NMOS unit top device
+  at l = 20, no change of the sink diode's noise; the amplifier and sink legs
+  enlarged, 3.25 uV, 1.39 and 65.8 dB; copy and pass as stacks of two
+  w = 16, l = 20, PSRR 59.2 dB at slow_cold, where the amplifier lost its
+  gain; single w = 40, l = 20 devices with cascoded sink legs, 3.20 uV and
+  1.37, the design kept; self-cascoded bias outputs, or cascodes gated on the
+  amplifier's output, 285 to 210 ppm per 10 mV only, with ``ib_gm`` moved by
+  15%.
+
+  Still open: the ratio is 1.35 at tt against the project's 1.15, and the
+  nominal PSRR at 1111 is 65.7 dB at tt, 64.5 dB at slow_cold and 67.7 dB at
+  fast_hot against 80 dB. The array's sink diode and feed (2.7 and 0.5 of
+  7.3 uV2 of excess at the highest R x C) and the DAC sources' output
+  conductance remain. The next step is a series-parallel sink diode and feed
+  in the array and true cascodes on the DAC sources with a bias line of their
+  own, both layout changes. Both rows stand in ``signoff/pending``.
+
+Comparator decisions
+--------------------
+
+Wrong decisions at a 0.25 ns grid
+  With breakpoints every 0.25 ns from 0.5 ns to 2 ns after each rising edge,
+  the loop at tt decided 5 of 252 decisions the wrong way at +50 mV and 2 of
+  249 at -50 mV, all with abs(y) between 1.0 and 1.72 mV. While the latch's
+  imbalance is still small, the error control lets the step grow over the
+  regeneration: one 116 ps step from 0.88 ns to the 1 ns breakpoint turned an
+  imbalance of +15 mV into -92 mV. The comparator alone decides correctly down
+  to 0.3 mV. Breakpoints every 0.1 ns from 0.5 ns to 2 ns fix it. On the same
+  netlist the tt loop then reads 0 wrong decisions of 250 and a mean of
+  0.49996 in place of 0.49215, in 258 s in place of 230 s. Both loop benches
+  read 0 wrong decisions at tt, slow_cold, fast_hot and both R x C extremes
+  (``signoff sim``, extracted array).
+
+Overload
+  After 100 cycles at +200 mV, x1 and x2 reach 0.82 V to 1.01 V a side. Both
+  are back under 0.35 V a side to stay 32 to 43 cycles after the release, and
+  the mean over 256 cycles after 64 settling cycles is 0.49996 at tt,
+  0.49998 at slow_cold and 0.5078 at fast_hot, with no wrong decision over
+  the whole run (``loop_overload``, extracted array).
+
+Model over full scale and amplitude
+-----------------------------------
+
+Input Gm range
+  The model's Gm polynomial was fitted over +-60 mV and held the input at the
+  edge beyond it, so the model clipped above -4.4 dBFS and read 64.4 dB at
+  -3 dBFS where the transistor loop runs cleanly. The polynomial is now of
+  order 7, fitted to a DC sweep of the held transconductor over +-140 mV in
+  4 mV steps. The largest residual is 0.0014 ppm of the edge current at the
+  highest R x C, and the model's HD3 at -6 dBFS and 1 kHz lies within 1.10 dB
+  of the transconductor's current at tt. Under the sign-off each sweep point
+  takes about 1.5 s, so 2 mV steps took the block runs from 85 s to 225 s, and
+  4 mV steps keep them at 100 s to 150 s.
+
+DAC reference noise in the model
+  The reference's noise is one common factor (1 + n_ref) on every main and
+  compensation tap current, since both sets are copies of iref. n_ref is
+  sized at each corner from two ``.noise`` runs of the first integrator, 1010
+  with 0 V and 1111 with +100 mV: their difference is taken back to current
+  with each state's Gm and divided by the main tap sum. After the reference's
+  mend it is 21.4 ppm rms in band at tt and 22.9 ppm at the highest R x C
+  (``model_extreme``).
+
+Amplitude sweep
+  ``make model-sweep`` runs from -20 dBFS to +2 dBFS in 1 dB steps at the
+  highest R x C and at tt, with the SQNR (noise and jitter off) and HD3 of
+  each record beside its SNDR (``doc/model_sweep.csv``,
+  ``doc/model_sweep_tt.csv``, made on the mended reference). The peak SNDR is
+  79.7 dB at -6 dBFS at the highest R x C and 82.0 dB at -5 dBFS at tt. The
+  loop works up to -1 dBFS at both corners (81.5 dB at the highest R x C,
+  76.9 dB at tt) and overloads at 0 dBFS, where x1 runs away to 1.0 V to 1.3 V
+  a side and the SNDR falls to 55 dB to 57 dB. Within the 0.35 V swing of the
+  project's rows the loop holds up to -2 dBFS at the highest R x C and
+  -4 dBFS at tt, for a 257.8 Hz tone.
+
+  The lowest SNDR from -10 dBFS to -3 dBFS is 73.4 dB at -4 dBFS at the
+  highest R x C (SQNR 73.4 dB, HD3 -74.0 dBc), under the 75 dB of the SNDR
+  row, which names -6 dBFS alone. The cause is the single-bit loop's own
+  in-band third harmonic: the fitted linear loop gives 74.4 dB and -74.5 dBc
+  at -4 dBFS, and the blocks take about 1 dB more. The dips at -8 dBFS
+  (SQNR 78.9 dB) and -5 dBFS (79.3 dB) have the same cause, with HD3 near
+  -80 dBc. At tt the SQNR stays between 86.3 dB and 88.8 dB from -10 dBFS to
+  -5 dBFS, and the lowest SNDR from -10 dBFS to -3 dBFS is 77.0 dB at
+  -3 dBFS. A loop with k2/k1^2 of about 0.39 gains about 4 dB but raises x1
+  at the lowest R x C to 0.48 V a side, so it waits for a larger C1 or a
+  smaller summer ratio.
+
+Transistor spectra
+------------------
+
+  ``make spectrum`` ran the transistor loop with the extracted array for
+  8192 cycles after 68 settling cycles, and the model on the same input with
+  noise and jitter off, one Hann-window estimator for both, the noise taken
+  from the band's second bin on and scaled to the band's bins. Device noise
+  is silent in the transient. The four transistor runs took 46 min (4096
+  cycles) to 85 min (8192 cycles) side by side. They ran on the tree before
+  the reference's mend and with breakpoints every 0.25 ns (the grid that let
+  decisions at 1 mV to 1.7 mV flip at tt, see above), and were not repeated
+  on the final tree. The model's parameters come from the sweeps'
+  ``model_extreme`` runs on the mended reference.
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Case
+       - Transistors: SNDR, whole band, HD3
+       - Model: SNDR, whole band, HD3
+       - x1 peak a side, transistors / model
+     * - tt, 250 Hz, -6 dBFS
+       - 86.8 dB, 84.6 dB, -90.6 dBc
+       - 90.6 dB, 90.9 dB, -91.3 dBc
+       - 0.171 / 0.157 V
+     * - highest R x C, 250 Hz, -6 dBFS
+       - 80.8 dB, 80.9 dB, -83.6 dBc
+       - 82.3 dB, 67.9 dB, -88.1 dBc
+       - 0.115 / 0.118 V
+     * - highest R x C, 250 Hz, -8 dBFS
+       - 81.2 dB, 66.3 dB, -82.1 dBc
+       - 76.3 dB, 76.7 dB, -78.9 dBc
+       - 0.100 / 0.092 V
+     * - tt, 500 Hz, -3 dBFS (4096 cycles, HD3 out of band)
+       - 82.0 dB, 82.5 dB, -71.2 dBc
+       - 84.6 dB, 85.5 dB, -70.1 dBc
+       - 0.233 / 0.220 V
+
+  The transistors and the model agree within 1.6 dB to 3.8 dB at -6 and
+  -3 dBFS, the transistors being lower, and the swings within 10%. A single
+  record of 8192 cycles scatters by a few dB with its phase, so the -8 dBFS
+  case, where the model reads 4.9 dB lower than the transistors, does not
+  show that the loop's third harmonic of the model (-78.9 dBc) is absent on
+  transistors (-82.1 dBc): the review's run on the earlier tree read
+  -78.7 dBc there. The whole-band figures of 66 dB to 68 dB come from the
+  record's residual DC in the first bin, in one record of each source and not
+  the other. The -3 dBFS run shows the loop clean at 0.23 V a side, where the
+  model once clipped.

@@ -11,6 +11,7 @@ loop that mends V3 was given to a reviewer with no part in it before it was
 built (N1 to N6). That reviewer worked from the specification, the
 architecture and the proposed values, with scratch runs of the kit's models
 and of the fit script's loop.
+The signed-off design was then reviewed by a clean-clone run, by reading every netlist with short noise, AC and comparator decks, and by long transistor loops with a tone (X1 to X6), and the plan for the decimator and the chopped mode by one reviewer with no part in it (Y1 here, the rest with those parts).
 Each row gives the failing case, its severity, the fix taken into the
 architecture, and the test or run that covers it now. Where the covering run is not built yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -164,3 +165,38 @@ row says so and the item stands in ``signoff/pending``.
      - minor
      - None. The row holds each half at the three corners on the array alone, and the mean moves by at most 0.002.
      - row ``full_scale`` of ``signoff/dac_array.toml``
+   * - X1
+     - The noise bench held the DAC at 1010, where the shared reference's noise cancels. At 1111 with +100 mV the noise was 3.84 uV at tt and 4.12 uV at the highest R x C.
+     - serious
+     - The bench judges the worse of 1010 with 0 V and 1111 with +100 mV and prints 1110 beside them. Larger copy, pass, amplifier and sink devices in the bias bring 1111 to 3.20 uV at tt and 3.49 uV at the highest R x C. The model carries the reference's noise as one factor on every tap. The ratio of the two states is 1.35 at tt against 1.15, so that row stays open.
+     - rows ``noise`` and ``noise_highest_rc`` on the worse state; row ``noise_signal_ratio`` (pending)
+   * - X2
+     - The PSRR bench held 1010, where the nominal circuit cancels to 165 dB. At 1111 it read 62.4 dB.
+     - serious
+     - The bench judges the worse state with 20 mismatch samples a corner. The bias core is cascoded on VREF, which took most of the supply dependence out of the input Gm's tail. The worst sample is 63.8 dB. The DAC sources' output conductance still holds the nominal figure at 64.5 dB to 67.7 dB against 80 dB.
+     - row ``psrr`` on the worse state; row ``psrr_signal_nominal`` (pending)
+   * - X3
+     - Nothing counted wrong decisions, and slow_cold regenerates past the last breakpoint.
+     - moderate
+     - Breakpoints every 0.1 ns from 0.5 ns to 2 ns after each rising edge, since a 0.25 ns grid let decisions of 1 mV to 1.7 mV flip at tt. Both loop benches count the decisions against the sign of y 2 ns before the edge. An overload bench drives twice full scale for 100 cycles.
+     - rows ``wrong_decisions*`` and ``overload_mean``
+   * - X4
+     - No transistor run had a spectrum.
+     - moderate
+     - ``make spectrum`` runs four tone records on transistors beside the model on the same input and estimator.
+     - ``make spectrum``, recorded in the design notes
+   * - X5
+     - The model's Gm was fitted over +-60 mV, so the model clipped above -4.4 dBFS.
+     - moderate
+     - Gm fitted over +-140 mV with a polynomial of order 7, and the sweep reaches +2 dBFS. The loop overloads at 0 dBFS.
+     - ``make model-sweep``; ``make spectrum`` at -3 dBFS
+   * - X6
+     - The loop's own third harmonic lowers the SQNR at amplitudes beside -6 dBFS at the highest R x C.
+     - moderate
+     - None in the loop for now, since a more aggressive loop raises x1 at the lowest R x C past 0.35 V. The sweep records SQNR and HD3 beside each SNDR, and the design notes give 73.4 dB at -4 dBFS as the lowest from -10 dBFS to -3 dBFS.
+     - ``make model-sweep``; ``make spectrum`` at -8 dBFS
+   * - Y1
+     - A tap sum of two is not the worst case for the shared reference.
+     - serious
+     - The noise and PSRR benches judge 1111 with +100 mV, which bounds every DC input within full scale.
+     - as X1 and X2
