@@ -58,9 +58,13 @@ reaches. `doc/datasheet.rst` gives the full table with its curves.
 | bitstream mean at +50 mV | 0.47 to 0.53 | 0.492 | tt | schematic + extracted array | met |
 | bitstream mean at +50 mV, lowest and highest R x C | 0.47 to 0.53 | 0.508 | lowest R x C | schematic + extracted array | met |
 | bitstream mean at -50 mV | -0.53 to -0.47 | -0.500 | tt | schematic + extracted array | met |
-| input-referred noise, 10 Hz to 1 kHz (.noise estimate) | at most 3.5 uV | 2.64 uV | fast_hot | schematic + extracted array | met |
+| input-referred noise, 10 Hz to 1 kHz (.noise estimate), worse of DAC at 1010 with 0 V and 1111 with +100 mV | at most 3.5 uV | 3.49 uV | highest R x C, 1111 | schematic + extracted array | met |
+| noise at 1111 over noise at 1010, tt (project row) | at most 1.15 | 1.35 | tt | schematic + extracted array | not met, pending |
 | HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -85.1 dBc | slow_cold | schematic + extracted array | met |
-| PSRR at 1 kHz, 20 mismatch samples a corner | at least 60 dB | 67.2 dB | slow_cold, sample 7 | schematic + extracted array | met |
+| PSRR at 1 kHz, 20 mismatch samples a corner, worse DAC state | at least 60 dB | 63.8 dB | slow_cold, 1111 | schematic + extracted array | met |
+| nominal PSRR at 1111 (project row) | at least 80 dB | 64.5 dB | slow_cold | schematic + extracted array | not met, pending |
+| wrong decisions, both loop benches, every corner and both R x C extremes (project rows) | 0 | 0 | | schematic + extracted array | met |
+| bitstream mean at +50 mV after 100 cycles at +200 mV (project row) | 0.47 to 0.53 | 0.5078 | fast_hot | schematic + extracted array | met |
 | offset sigma, 30 mismatch samples | at most 2.5 mV | 1.32 mV | tt | schematic + extracted array | met |
 | total power | at most 250 uW | 244.8 uW | tt | schematic + extracted array | met |
 | phase margin, first integrator | at least 60 deg | 66.4 deg | fast_hot | schematic + extracted array | met |
@@ -86,9 +90,11 @@ The fit script's behavioural loop (`make fit`), with R and C scaled apart,
 gives an SQNR of 84.8 dB at the highest R x C and peak swings of 0.34 V (x1)
 and 0.19 V (x2) a side at the lowest R x C for a -6 dBFS tone.
 
-In that run both configurations end `SIGNOFF PASS`, and `signoff/pending`,
-the list of rows not met yet, holds no item. The whole run took 16.2 minutes
-on 8 cores.
+The rows on the DAC reference's signal state (the noise ratio and the nominal
+PSRR at 1111) are not met and stand in `signoff/pending` with their figures,
+so a clean run ends `SIGNOFF OPEN`. The figures of these rows come from
+`signoff sim` runs of each bench on the final circuits; the design notes give
+the runs and the transistor spectra of `make spectrum` beside the model's.
 
 ## Set-up and use
 
@@ -105,7 +111,8 @@ item is on the pending list.
 | `make layout` | draws the DAC array with Magic into `build/dac_array.gds` |
 | `make layout-png` | makes `doc/dac_array_layout.png` from the built GDS with KLayout |
 | `make crossings` | runs the block benches and the loop once at the crossings of the corners, outside CI (about 50 minutes on 8 cores) |
-| `make model-sweep` | runs the model's block runs at the highest R x C and records SNDR against input amplitude from -80 dBFS to 0 dBFS in `doc/model_sweep.csv` |
+| `make model-sweep` | runs the model's block runs at the highest R x C and at tt and records SNDR, SQNR and HD3 against input amplitude from -20 dBFS to +2 dBFS in `doc/model_sweep.csv` and `doc/model_sweep_tt.csv` |
+| `make spectrum` | runs four transistor loops with a tone (8192 or 4096 cycles, about 90 minutes side by side) and the model on the same input, into `doc/spectrum.csv` and `doc/spectrum_transistors.png` |
 | `make datasheet-plots` | makes the datasheet's curves in `doc/` from the sweep, the same block runs and the built GDS |
 
 `make test` installs numpy, scipy, pytest and matplotlib with pip first.
@@ -125,6 +132,7 @@ chain's flow. CI runs `bash .ci/run`, which checks for the tools and then runs
 | `benches/` | ngspice testbenches, one for each row of the sign-off configuration |
 | `layout/` | the Magic script of the DAC array and the script of its picture |
 | `signoff/` | the sign-off configurations (the modulator, and the DAC array alone), the locked limits and the pending list |
+| `spectrum/` | the configuration of the long tone runs and the script that compares their spectra with the model's |
 | `crossings/` | configurations of the two crossings that no locked corner reaches (ss with low R and C, ff with high R and C) |
 | `tests/` | tests of the project's own scripts, with their inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes, the model's sweep and the datasheet's pictures |
