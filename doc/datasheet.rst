@@ -146,9 +146,9 @@ runs of the design notes add the cases that no row reaches.
      - at least 80 dB
      - 80.49 dB at slow_cold
      - model
-   * - Input-referred noise, 10 Hz to 1 kHz
+   * - Input-referred noise, 10 Hz to 1 kHz, worse of the DAC at 1010 with 0 V and at 1111 with +100 mV
      - at most 3.5 uV rms
-     - 2.64 uV at fast_hot; 2.62 uV at the highest R x C
+     - 3.30 uV at fast_hot; 3.49 uV at the highest R x C (``signoff sim``)
      - schematic + extracted array, .noise (an estimate)
    * - HD3 of the input Gm driving ota1, -6 dBFS at 1 kHz
      - at most -80 dBc
@@ -156,7 +156,7 @@ runs of the design notes add the cases that no row reaches.
      - schematic + extracted array
    * - Differential PSRR of the first integrator at 1 kHz, 20 mismatch samples a corner
      - at least 60 dB
-     - 67.2 dB at slow_cold, sample 7
+     - 63.8 dB at slow_cold, DAC at 1111 (``signoff sim``)
      - schematic + extracted array
    * - Input offset sigma, untrimmed, 30 mismatch samples
      - at most 2.5 mV
@@ -288,6 +288,10 @@ for +50 mV. The bitstream mean rows are judged without mismatch.
 Open items
 ----------
 
-No row stays open, and ``signoff/pending`` holds no item. Both sign-off
-configurations end SIGNOFF PASS in the clean-clone CI run, which took
-16.2 minutes on 8 cores.
+Two rows of the project's own stand in ``signoff/pending``. With the DAC at
+1111 and +100 mV the noise is 1.35 times that at 1010 and 0 V at tt, against
+1.15, and the nominal PSRR is 64.5 dB at slow_cold, 65.7 dB at tt and 67.7 dB
+at fast_hot, against 80 dB (``signoff sim`` of the noise and psrr benches,
+schematic + extracted array). The locked noise and PSRR rows are met in the
+worse of the two states. The loop overloads at 0 dBFS, and at the highest
+R x C its SNDR falls to 73.4 dB at -4 dBFS (model, design notes).
