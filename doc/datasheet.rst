@@ -156,7 +156,7 @@ runs of the design notes add the cases that no row reaches.
      - schematic + extracted array
    * - Differential PSRR of the first integrator at 1 kHz, 20 mismatch samples a corner
      - at least 60 dB
-     - 63.8 dB at slow_cold, DAC at 1111 (``signoff sim``)
+     - 58.5 dB at slow_cold, sample 12, DAC at 1111 (not met, pending)
      - schematic + extracted array
    * - Input offset sigma, untrimmed, 30 mismatch samples
      - at most 2.5 mV
@@ -288,10 +288,14 @@ for +50 mV. The bitstream mean rows are judged without mismatch.
 Open items
 ----------
 
+The locked PSRR row reads 58.5 dB at slow_cold in the worse DAC state, with
+the switch gates on VDD as the delay chain drives them (58.8 dB nominal), and
+the model's HD3 lies 2.07 dB from the transistors' at fast_hot since its Gm is
+fitted over +-140 mV, both from the clean-clone run and both pending.
 Two rows of the project's own stand in ``signoff/pending``. With the DAC at
 1111 and +100 mV the noise is 1.35 times that at 1010 and 0 V at tt, against
-1.15, and the nominal PSRR is 64.5 dB at slow_cold, 65.7 dB at tt and 67.7 dB
-at fast_hot, against 80 dB (``signoff sim`` of the noise and psrr benches,
+1.15, and the nominal PSRR is 58.8 dB at slow_cold and 67.6 dB at most at the
+other corners, against 80 dB (``signoff sim`` of the noise and psrr benches,
 schematic + extracted array). The locked noise and PSRR rows are met in the
 worse of the two states. The loop overloads at 0 dBFS, and at the highest
 R x C its SNDR falls to 73.4 dB at -4 dBFS (model, design notes).

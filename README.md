@@ -54,15 +54,15 @@ reaches. `doc/datasheet.rst` gives the full table with its curves.
 | SNDR at the highest R x C (project row) | at least 75 dB | 80.56 dB | slow_cold at 85 C | model | met |
 | SNDR, stretch goal | at least 80 dB | 80.49 dB | slow_cold | model | met |
 | model against transistors, bitstream mean at -50, +10, +50 mV | at most 0.02 | 0.0157 | tt, +50 mV | model against schematic + extracted array | met |
-| model's HD3 against the Gm's current in the hd3 circuit (project row) | at most 2 dB | 1.45 dB | fast_hot | model against schematic + extracted array | met |
+| model's HD3 against the Gm's current in the hd3 circuit (project row) | at most 2 dB | 2.07 dB | fast_hot | model against schematic + extracted array | not met, pending |
 | bitstream mean at +50 mV | 0.47 to 0.53 | 0.492 | tt | schematic + extracted array | met |
 | bitstream mean at +50 mV, lowest and highest R x C | 0.47 to 0.53 | 0.508 | lowest R x C | schematic + extracted array | met |
 | bitstream mean at -50 mV | -0.53 to -0.47 | -0.500 | tt | schematic + extracted array | met |
 | input-referred noise, 10 Hz to 1 kHz (.noise estimate), worse of DAC at 1010 with 0 V and 1111 with +100 mV | at most 3.5 uV | 3.49 uV | highest R x C, 1111 | schematic + extracted array | met |
 | noise at 1111 over noise at 1010, tt (project row) | at most 1.15 | 1.35 | tt | schematic + extracted array | not met, pending |
 | HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -85.1 dBc | slow_cold | schematic + extracted array | met |
-| PSRR at 1 kHz, 20 mismatch samples a corner, worse DAC state | at least 60 dB | 63.8 dB | slow_cold, 1111 | schematic + extracted array | met |
-| nominal PSRR at 1111 (project row) | at least 80 dB | 64.5 dB | slow_cold | schematic + extracted array | not met, pending |
+| PSRR at 1 kHz, 20 mismatch samples a corner, worse DAC state | at least 60 dB | 58.5 dB | slow_cold, sample 12, 1111 | schematic + extracted array | not met, pending |
+| nominal PSRR at 1111 (project row) | at least 80 dB | 58.8 dB | slow_cold | schematic + extracted array | not met, pending |
 | wrong decisions, both loop benches, every corner and both R x C extremes (project rows) | 0 | 0 | | schematic + extracted array | met |
 | bitstream mean at +50 mV after 100 cycles at +200 mV (project row) | 0.47 to 0.53 | 0.5078 | fast_hot | schematic + extracted array | met |
 | offset sigma, 30 mismatch samples | at most 2.5 mV | 1.32 mV | tt | schematic + extracted array | met |
@@ -91,8 +91,11 @@ gives an SQNR of 84.8 dB at the highest R x C and peak swings of 0.34 V (x1)
 and 0.19 V (x2) a side at the lowest R x C for a -6 dBFS tone.
 
 The rows on the DAC reference's signal state (the noise ratio and the nominal
-PSRR at 1111) are not met and stand in `signoff/pending` with their figures,
-so a clean run ends `SIGNOFF OPEN`. The figures of these rows come from
+PSRR at 1111), the locked PSRR row in that state at slow_cold (58.5 dB with
+the switch gates on VDD) and the model's HD3 agreement at fast_hot (2.07 dB,
+since the wider Gm fit) are not met and stand in `signoff/pending` with their
+figures, so a clean run ends `SIGNOFF OPEN`. The PSRR, agreement and
+nominal-PSRR figures are from the clean-clone run of 2026-12-24 at 1fceb45's circuits. The figures of these rows come from
 `signoff sim` runs of each bench on the final circuits; the design notes give
 the runs and the transistor spectra of `make spectrum` beside the model's.
 
