@@ -18,7 +18,6 @@ XRdcp vgn x1p 0 sky130_fd_pr__res_high_po w=1 l=6150
 * psrr is taken at 1010 with 0 V and at 1111 with the +100 mV that balances it
 .control
 set num_threads=1
-op
 
 * zero state, 1010 at 0 V
 alter @Vinn[acphase] = 180
