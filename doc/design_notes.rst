@@ -348,11 +348,16 @@ Run times
        - 1842 s (1757 s, 70 s)
        - 31.3 min
        - 174 min
-     * - breakpoints at each decision in place of reltol = 1e-4 (this tree)
+     * - breakpoints at each decision in place of reltol = 1e-4
        - 51 s
        - 917 s (812 s, 89 s)
        - 16.2 min
        - 105 min
+     * - breakpoints every 0.1 ns, decisions counted, overload bench, two DAC states (this tree, 20db4c9)
+       - 81 s
+       - 1448 s (1305 s, 128 s)
+       - 25.6 min
+       - not recorded
 
   The loop transients dominate. At reltol = 1e-4 a loop run of 324 cycles
   took about 300 s of analysis when few runs shared the machine, and 1000 s
@@ -362,7 +367,9 @@ Run times
   against 570 s to 650 s at reltol = 1e-4 under the same load. In the last
   run the longest transient was the model bench's -50 mV loop at slow_cold,
   369 s of analysis, and each model bench's three loops one after another
-  took 757 s to 808 s. The DAC
+  took 757 s to 808 s. In the run of this tree the longest single transient
+  was ``loop_overload`` at slow_cold, 328 s from its deck to its log, and each
+  model bench's three loops one after another took 967 s to 1093 s. The DAC
   array's configuration (DRC, LVS, extraction, its row and its layout fault)
   takes about 20 s.
 
