@@ -83,6 +83,10 @@ print tail_target
 set tail_target_v = "$&tail_target"
 
 alter @vdd[pwl] = [ 0 0 $ramp_end_v $supply_v ]
+
+* gear integration, because the trapezoidal rule leaves a displacement current ringing on the
+* dac's large gate node long after the ramp, which read as a 1.2 % error of iref at slow_cold
+option method=gear
 tran 0.1u 100u
 let iref_target = -i(Vcopy)
 let iref_error = abs(i(Viref)/iref_target - 1)

@@ -117,10 +117,11 @@ XRref18b ref17 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
 * iref sink
 * half of the pass devices, 3 uA
 XMcopy nd ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
-* each leg is a self-cascode over eight resistor units (0.2 V at 3 uA), so the sink holds
-* its ratio while iref moves from 0.7 V to 1.3 V across the corners; 320 um2 a leg for
-* flicker, with the upper device at 400 um2 so that it adds little of its own
-XMsink_dc nd nd sinkm_d VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* each leg is a self-cascoded pair over eight resistor units (0.2 V at 3 uA) under a true
+* cascode on vcs. the dac's reference diode moves iref with VDD, and without the cascode the
+* legs turn that into about 19 nA/V of Iref, which every tap copies
+XMsink_dk nd vcs sinkk_d VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsink_dc sinkk_d nd sinkm_d VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMsink_d sinkm_d nd sinks_d VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRsink_d1 sinks_d sinkd1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d2 sinkd1 sinkd2 VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -130,7 +131,8 @@ XRsink_d5 sinkd4 sinkd5 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d6 sinkd5 sinkd6 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d7 sinkd6 sinkd7 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_d8 sinkd7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
-XMsink_ac iref nd sinkm_a VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsink_ak iref vcs sinkk_a VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsink_ac sinkk_a nd sinkm_a VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMsink_a sinkm_a nd sinks_a VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRsink_a1 sinks_a sinka1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a2 sinka1 sinka2 VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -140,7 +142,8 @@ XRsink_a5 sinka4 sinka5 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a6 sinka5 sinka6 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a7 sinka6 sinka7 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_a8 sinka7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
-XMsink_bc iref nd sinkm_b VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XMsink_bk iref vcs sinkk_b VSS sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsink_bc sinkk_b nd sinkm_b VSS sky130_fd_pr__nfet_01v8 w=40 l=10 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XMsink_b sinkm_b nd sinks_b VSS sky130_fd_pr__nfet_01v8 w=16 l=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XRsink_b1 sinks_b sinkb1 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_b2 sinkb1 sinkb2 VSS sky130_fd_pr__res_high_po w=2 l=50
@@ -151,6 +154,13 @@ XRsink_b6 sinkb5 sinkb6 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_b7 sinkb6 sinkb7 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRsink_b8 sinkb7 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
 
+* cascode line, referred to VSS
+* an eighth of the copy through a cascode replica at the legs' density over a long resistor
+* holds the cascodes' sources near 0.47 V, which leaves 0.2 V across each at slow_cold
+XMline_p vcs ao VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMline_n vcs vcs linem VSS sky130_fd_pr__nfet_01v8 w=1.3 l=2 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XRline linem VSS VSS sky130_fd_pr__res_high_po w=1 l=3600
+
 * estimated wire loads
 cwib_gm ib_gm VSS 30f
 cwib_ota ib_ota VSS 30f
@@ -158,4 +168,5 @@ cwib_gm2 ib_gm2 VSS 30f
 cwiref iref VSS 30f
 cwvcm vcm VSS 50f
 cwvcmvg vcmvg VSS 50f
+cwvcs vcs VSS 30f
 .ends bias
