@@ -42,7 +42,9 @@ XRcore7 rc6 rc7 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRcore8 rc7 rc8 VSS sky130_fd_pr__res_high_po w=2 l=50
 XRcore9 rc8 VSS VSS sky130_fd_pr__res_high_po w=2 l=50
 * w=4 l=8, long for output resistance, is the unit of every pmos output below
-XMcore_p ng pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the cascode on vcpb holds this unit's drain still, since its drain on ng let the core follow VDD
+XMcore_p core_pm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMcore_pc ng vcpb core_pm VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcore_pd pg pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start-up
@@ -60,11 +62,21 @@ XMsense2 sn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.
 XMstart pg sn ng VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias outputs, 5, 2 and 1 core units
-XMib_gm_1 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_gm_2 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_gm_3 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_gm_4 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_gm_5 ib_gm pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the input gm's five units sit under one cascode on vcpb, because their own output
+* conductance let the gm tails follow VDD, the largest supply path of the bias
+XMib_gm_1 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_2 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_3 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_4 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_5 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMib_gm_c ib_gm vcpb ib_gm_m VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* cascode line, referred to VDD
+* a quarter of a core unit through a long resistor and a replica of the cascode at its
+* density holds the drains under it 0.35 V to 0.5 V below VDD
+XRlinep VDD linep VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XMlinep_d vcpb vcpb linep VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlinep_n vcpb ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMib_ota_1 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_ota_2 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_gm2_1 ib_gm2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,13 +86,19 @@ XMib_gm2_1 ib_gm2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16
 XMtail1 tail ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMtail2 tail ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * 128 um2 each for offset and flicker, near weak inversion at 0.5 uA
-XMin_ref ao VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XMin_fb ad vcm tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* the pair's drains are cascoded and the compensation capacitor returns into a cascode's
+* source, because a miller capacitor on ao drew jwC of VDD's ripple from the pair as ao
+* followed VDD, 1.8 mV/V of error on vcm at 1 kHz
+XMin_ref aon VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMin_fb adn vcm tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* w/l of 100 leaves the pair about 50 mV of drain-source voltage at slow_cold
+XMcas_o ao VREF aon VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMcas_d ad VREF adn VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 * lvt loads keep ao high enough for the input pair at slow_cold, l=8 for their flicker
 XMload_d ad ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_o ao ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* miller capacitor around the pass device, 3.2 pF
-XCcomp ao vcmvg sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* compensation capacitor into the cascode's source, 3.2 pF
+XCcomp aon vcmvg sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * pass device and reference string
 * Rref is driven from a pmos pass device and not from the nmos that sinks iref, because the
@@ -169,4 +187,5 @@ cwiref iref VSS 30f
 cwvcm vcm VSS 50f
 cwvcmvg vcmvg VSS 50f
 cwvcs vcs VSS 30f
+cwvcpb vcpb VSS 30f
 .ends bias
