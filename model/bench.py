@@ -24,7 +24,8 @@ PRINTED = ["gm_in_us", "gm_range_mv", "gm_fit_residual_ppm", "c1_pf", "leak_hz",
            "ota1_gain_at_swing_db", "gm2_us", "c2_pf", "gm2_output_ns", "ra_mohm", "rb_mohm", "node_ff", "main_diff_ua",
            "comp_unit_na", "tap_mismatch_max_pct", "noise_band_uv", "noise_white_nv_rthz", "noise_flicker_nv_rthz_1hz",
            "noise_fit_scale", "noise_signal_band_uv", "reference_band_ppm", "reference_white_ppm_rthz",
-           "reference_flicker_ppm_rthz_1hz", "vg_cm_v", "hd3_transistor_dbc", "hd3_model_dbc", "hd3_x1_dbc"]
+           "reference_flicker_ppm_rthz_1hz", "vg_cm_v", "hd3_transistor_dbc", "hd3_model_dbc", "hd3_sweep_dbc",
+           "hd3_held_dbc", "hd3_x1_dbc"]
 
 
 def loop_deck(vin, site, cells):
@@ -139,6 +140,7 @@ def main(argv=None):
         for name in PRINTED:
             say(name, figures[name])
         say("hd3_model_gap_db", abs(figures["hd3_model_dbc"] - figures["hd3_transistor_dbc"]))
+        say("hd3_held_gap_db", abs(figures["hd3_model_dbc"] - figures["hd3_held_dbc"]))
         say("block_runs_s", time.time() - started)
 
         # a model that refuses its parameters still leaves the transistor loops worth printing

@@ -10,6 +10,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import nnls
 
 
@@ -19,6 +20,7 @@ DESIGN = ROOT / "design" / "loop.toml"
 
 GM_RANGE_V = 0.14
 GM_ORDER = 7
+HD3_AMPLITUDE_V = 0.05
 SWING_V = 0.35
 NOISE_X1_MAX_V = 0.6
 JITTER_S = 1e-9
@@ -37,7 +39,7 @@ def render(template, values):
     text = template
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
-    left = sorted(set(re.findall(r"@([A-Z_]+)@", text)))
+    left = sorted(set(re.findall(r"@([A-Z][A-Z0-9_]*)@", text)))
     if left:
         raise BlockError(f"deck template has no value for {', '.join(left)}")
     return text
@@ -145,6 +147,19 @@ def gm_parameters(table, amplitude_v):
     spectrum = np.fft.rfft(np.polynomial.polynomial.polyval(amplitude_v * np.sin(phase), poly))
     hd3 = 20 * math.log10(abs(spectrum[3]) / abs(spectrum[1]))
     return [float(c) for c in poly], hd3, float(residual / edge)
+
+
+def sweep_hd3(table, amplitude_v):
+    """Third harmonic over the fundamental of the swept points themselves at the tone's amplitude, through a
+    cubic spline, so that it leans on no polynomial order or range."""
+    vin, current = table["scale"], table["i_diff"]
+    if np.any(np.diff(vin) <= 0):
+        raise BlockError("gm sweep is not monotonic in its input")
+    if vin.min() > -amplitude_v or vin.max() < amplitude_v:
+        raise BlockError(f"gm sweep covers {vin.min():.3f} V to {vin.max():.3f} V, short of the tone's {amplitude_v} V")
+    phase = 2 * np.pi * np.arange(4096) / 4096
+    spectrum = np.fft.rfft(CubicSpline(vin, current)(amplitude_v * np.sin(phase)))
+    return 20 * math.log10(abs(spectrum[3]) / abs(spectrum[1]))
 
 
 def integrator1_parameters(input_table, current_table):
@@ -273,10 +288,9 @@ def corner():
 def design_loop():
     with open(DESIGN, "rb") as handle:
         data = tomllib.load(handle)
-    loop, checks = data["loop"], data["checks"]
+    loop = data["loop"]
     return dict(clock_hz=float(loop["clock_hz"]), delay_ts=float(loop["excess_delay_ts"]),
-                full_scale_v=float(loop["full_scale_v"]),
-                amplitude_v=float(loop["full_scale_v"]) * 10 ** (checks["tone_dbfs"] / 20))
+                full_scale_v=float(loop["full_scale_v"]))
 
 
 def run_blocks(site, ngspice="ngspice"):
@@ -285,11 +299,11 @@ def run_blocks(site, ngspice="ngspice"):
     directory.mkdir(parents=True, exist_ok=True)
     loop = design_loop()
     common = dict(HEADER=site["header"], NETLIST=site["netlist"], ROOT=ROOT, VDD=site["vdd_v"], GM_RANGE=GM_RANGE_V,
-                  FULL_SCALE=loop["full_scale_v"])
+                  FULL_SCALE=loop["full_scale_v"], HD3_AMPLITUDE=HD3_AMPLITUDE_V)
     figures = {}
 
-    # one ngspice process for each deck, all at once; the dac runs need the virtual grounds'
-    # operating point, which the fast sweep deck prints
+    # one ngspice process for each deck, all at once; the dac runs and the held transient need
+    # the virtual grounds' operating point, which the fast sweep deck prints
     with ThreadPoolExecutor(max_workers=4) as pool:
         def start(template, values=common, **keywords):
             return pool.submit(run_deck, template, values, directory, ngspice, **keywords)
@@ -297,16 +311,22 @@ def run_blocks(site, ngspice="ngspice"):
         runs = {name: start(name) for name in ("gm_input", "gm_sweep", "gm2", "noise", "summer")}
         runs["integrator1"] = start("integrator1", dict(common, SWING=SWING_V))
         vg_cm = read_figures(runs["gm_sweep"].result(), ["vg_cm"])["vg_cm"]
+        runs["gm_held"] = start("gm_held", dict(common, VG_CM=f"{vg_cm:.6f}"))
         for label, line in (("nominal", ""), ("mismatch", ".param MC_MM_SWITCH=1")):
             runs[f"dac_taps_{label}"] = start("dac_taps", dict(common, MISMATCH=line, VG_CM=f"{vg_cm:.6f}"),
                                               name=f"dac_taps_{label}")
         logs = {name: run.result() for name, run in runs.items()}
 
     operating = read_figures(logs["gm_input"], ["vg_cm", "hd3_dbc", "hd3_x1_dbc"])
-    poly, hd3_model, residual = gm_parameters(read_table(directory / "gm_input_dc.txt", ["i_diff"], 11),
-                                              loop["amplitude_v"])
+    held = read_figures(logs["gm_held"], ["hd3_held_dbc"])
+    sweep = read_table(directory / "gm_input_dc.txt", ["i_diff"], 11)
+
+    # take the model's hd3 at the transient's own 50 mV, because -6 dBFS of the loop
+    # (50.12 mV) would add 0.04 dB to the model's side alone
+    poly, hd3_model, residual = gm_parameters(sweep, HD3_AMPLITUDE_V)
     figures.update(gm_in_us=poly[1] * 1e6, gm_range_mv=GM_RANGE_V * 1e3, gm_fit_residual_ppm=residual * 1e6,
                    hd3_transistor_dbc=operating["hd3_dbc"], hd3_model_dbc=hd3_model,
+                   hd3_sweep_dbc=sweep_hd3(sweep, HD3_AMPLITUDE_V), hd3_held_dbc=held["hd3_held_dbc"],
                    hd3_x1_dbc=operating["hd3_x1_dbc"], vg_cm_v=operating["vg_cm"])
 
     swing = read_figures(logs["integrator1"], ["gain_high_db", "gain_low_db"])

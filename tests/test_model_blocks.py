@@ -119,6 +119,56 @@ def test_short_sweep_fails():
         blocks.gm_parameters(table, 0.05)
 
 
+@pytest.mark.parametrize("a3", [-0.01, 0.02])
+def test_sweep_hd3_of_a_cubic(a3):
+    # a not-a-knot spline holds a cubic exactly
+    gm, amplitude = 70e-6, 0.05
+    hd3 = blocks.sweep_hd3(sweep_table([0.0, gm, 0.0, a3 * gm]), amplitude)
+    expected = 20 * math.log10(abs(a3) * amplitude ** 2 / 4 / (1 + 3 * a3 * amplitude ** 2 / 4))
+    assert hd3 == pytest.approx(expected, abs=0.01)
+
+
+def test_sweep_hd3_agrees_with_the_fit_on_a_quintic():
+    gm, a3, a5, amplitude = 70e-6, 0.02, -40.0, 0.05
+    third = a3 * amplitude ** 3 / 4 + 5 * a5 * amplitude ** 5 / 16
+    fundamental = amplitude + 3 * a3 * amplitude ** 3 / 4 + 10 * a5 * amplitude ** 5 / 16
+    expected = 20 * math.log10(abs(third) / fundamental)
+    table = sweep_table([0.0, gm, 0.0, a3 * gm, 0.0, a5 * gm])
+    _, fitted, _ = blocks.gm_parameters(table, amplitude)
+    assert expected == pytest.approx(-83.6, abs=0.1)
+    assert blocks.sweep_hd3(table, amplitude) == pytest.approx(expected, abs=0.02)
+    assert fitted == pytest.approx(expected, abs=0.02)
+
+
+def test_sweep_hd3_short_of_the_tone_fails():
+    table = {key: value[25:-25] for key, value in sweep_table([0.0, 70e-6, 0.0, 1e-6]).items()}
+    with pytest.raises(BlockError, match="short of the tone's 0.05 V"):
+        blocks.sweep_hd3(table, 0.05)
+
+
+def test_sweep_hd3_of_a_garbled_sweep_fails():
+    table = sweep_table([0.0, 70e-6, 0.0, 1e-6])
+    table["scale"] = table["scale"][::-1]
+    with pytest.raises(BlockError, match="not monotonic"):
+        blocks.sweep_hd3(table, 0.05)
+
+
+def test_hd3_decks_run_the_bench_tone():
+    # the hd3 bench drives 25 mV a side, and the model's figure is taken at the same amplitude
+    bench_deck = (ROOT / "benches" / "hd3.sp").read_text()
+    assert "sin(0.9 25m 1k)" in bench_deck and "sin(0.9 -25m 1k)" in bench_deck
+    assert blocks.HD3_AMPLITUDE_V == pytest.approx(2 * 0.025)
+    values = dict(HEADER="h", NETLIST="n", ROOT=ROOT, VDD=1.8, DIR="/run", VG_CM=0.97,
+                  HD3_AMPLITUDE=blocks.HD3_AMPLITUDE_V)
+    for name in ("gm_input", "gm_held"):
+        deck = blocks.render((blocks.DECKS / f"{name}.sp").read_text(), values)
+        assert "Vdiff vd 0 dc 0 sin(0 0.05 1k)" in deck
+        assert "tran 0.25u 3m 1m 0.25u" in deck
+    del values["HD3_AMPLITUDE"]
+    with pytest.raises(BlockError, match="no value for HD3_AMPLITUDE"):
+        blocks.render((blocks.DECKS / "gm_held.sp").read_text(), values)
+
+
 def noise_table(white, flicker):
     frequency = np.logspace(1, 3, 41)
     return {"scale": frequency, "input_density": np.sqrt(white + flicker / frequency)}

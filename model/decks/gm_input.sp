@@ -7,8 +7,8 @@ input transconductor hd3 on the first-integrator circuit of the hd3 bench
 Vdd VDD 0 {vdd}
 Vref vref_source 0 0.9
 
-* sensor, 1 kOhm each side, -6 dBFS at 1 kHz in antiphase around 0.9 V
-Vdiff vd 0 dc 0 sin(0 50m 1k)
+* sensor, 1 kOhm each side, the hd3 bench's tone (25 mV a side at 1 kHz) in antiphase around 0.9 V
+Vdiff vd 0 dc 0 sin(0 @HD3_AMPLITUDE@ 1k)
 Vin_cm in_cm 0 0.9
 Einp inp_source in_cm vd 0 0.5
 Einn inn_source in_cm vd 0 -0.5
