@@ -6,6 +6,10 @@ dac array full scale over the reference current
 
 Vdd VDD 0 {vdd}
 Iref iref 0 {iref_value}
+
+* the ideal sink has no compliance, so the operating point is started near the running state;
+* without it ngspice can settle with iref hundreds of kilovolts below ground
+.nodeset v(iref)={vdd-0.8}
 xdac iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
 + VDD 0 dac_array
 
@@ -39,5 +43,11 @@ let comp_unit_source_na = (i(vcp0) + i(vcp1) + i(vcp2) + i(vcp3)) / 19 * 1e9
 print comp_unit_source_na
 let comp_unit_sink_na = -(i(vcn0) + i(vcn1) + i(vcn2) + i(vcn3)) / 19 * 1e9
 print comp_unit_sink_na
+
+* compensation unit over main unit
+let comp_ratio = comp_unit_source_na * 1e-9 / ((i(vp0) + i(vp1) + i(vp2) + i(vp3)) / 4)
+print comp_ratio
+let comp_ratio = comp_unit_sink_na * 1e-9 / (-(i(vn0) + i(vn1) + i(vn2) + i(vn3)) / 4)
+print comp_ratio
 .endc
 .end

@@ -55,14 +55,16 @@ proc device {name type gate params} {
         gtp [expr {$gate eq "nfet" ? 0.275 : 0.32}]]
 }
 
-device pa $pfet pfetlvt {w 10 l 20}
-device pb $pfet pfetlvt {w 20 l 10}
-device pa_dummy $pfet pfetlvt {w 10 l 20 topc 0 botc 1}
+device pa $pfet pfetlvt {w 13 l 16}
+device pb $pfet pfetlvt {w 20 l 10 topc 0 botc 1}
+device pl $pfet pfetlvt {w 0.5 l 15 topc 0 botc 1 polycov 50 viagate 50}
+device pa_dummy $pfet pfetlvt {w 13 l 16 topc 0 botc 1}
 device pb_dummy $pfet pfetlvt {w 20 l 10 topc 0 botc 1}
 device punit $pfet pfetlvt {w 1.5 l 20 polycov 50 viagate 50}
 device pcas $pfet pfetlvt {w 1.5 l 2.5}
-device na $nfet nfet {w 10 l 10}
+device na $nfet nfet {w 10 l 10 topc 0 botc 1}
 device nb $nfet nfet {w 10 l 20}
+device nl $nfet nfet {w 0.5 l 15 topc 0 botc 1 polycov 50 viagate 50}
 device na_dummy $nfet nfet {w 10 l 10 topc 0 botc 1}
 device nb_dummy $nfet nfet {w 10 l 20 topc 0 botc 1}
 device nunit $nfet nfet {w 1.5 l 20 polycov 50 viagate 50}
@@ -93,6 +95,10 @@ proc put {cell x top} {
 
 proc gate_y {cell top} {
     return [expr {$top + [param $cell gtp]}]
+}
+
+proc gate_y_bottom {cell top} {
+    return [expr {$top - [param $cell w] - [param $cell gtp]}]
 }
 
 proc bridge {east_of west_of y1 y2} {
@@ -155,27 +161,66 @@ proc reach {net y {east ""}} {
 
 set ring_west 1.0
 set start [expr {$ring_west + 2.0}]
-set channel {VDD VSS iref ng imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 cng}
+set channel {VDD VSS iref ng imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 cng vcp vcn}
 
 # main pmos mirror, rows top first: r reference diode, f feed of the sink
-# mirror, 0 to 3 main taps, c compensation feed
-# the twelve c units form one series stack, west to east along the top row and
-# then along the bottom row
+# mirror, 0 to 3 main taps, x dummy unit; a unit is two lower devices and a
+# cascode. the outer rows hold single devices: c the 24 lower devices of the
+# compensation feed, west to east along the top row and then the bottom row,
+# k its cascode, l the six lower devices of the vcn line and p the vcp diode
 set pmos_rows {
-    {c c c c c c}
-    {r r 0 1 r r}
-    {r f 2 3 r r}
-    {c c c c c c}
+    {c c c c c c c c c c c c l l l l l l}
+    {r r 0 r 1 r r}
+    {f r 2 x 3 r f}
+    {c c c c c c c c c c c c k p}
 }
 set pmos_net {r iref f ng 0 imp0 1 imp1 2 imp2 3 imp3}
-set pmos_track {VDD 18.9 iref 17.3 ng 15.7 cng 15.7 imp0 14.1 imp1 12.5 imp2 10.9 imp3 9.3}
+set pmos_track {VDD 18.9 iref 17.3 ng 15.7 cng 15.7 imp0 14.1 vcn 14.1 imp1 12.5 imp2 10.9 vcp 10.9 imp3 9.3}
 set riser_track 12.5
-set feeds 12
+set lines 6
 set pmos_pitch 23.0
 set pmos_base 16.5
 
+# devices of a row as cell, source, drain and gate
+proc pmos_devices {kinds} {
+    global pmos_net feed line lines
+    set devices {}
+    set k 0
+    foreach kind $kinds {
+        incr k
+        switch -- $kind {
+            c {
+                set source [expr {$feed ? "feed$feed" : "VDD"}]
+                incr feed
+                lappend devices pa $source feed$feed iref
+            }
+            k {
+                lappend devices pb feed$feed cng vcp
+            }
+            l {
+                set source [expr {$line ? "line$line" : "VDD"}]
+                incr line
+                lappend devices pa $source [expr {$line < $lines ? "line$line" : "vcn"}] iref
+            }
+            p {
+                lappend devices pl VDD vcp vcp
+            }
+            x {
+                lappend devices pa_dummy VDD VDD VDD pa_dummy VDD VDD VDD pb_dummy VDD VDD VDD
+            }
+            default {
+                set drain [dict get $pmos_net $kind]
+                lappend devices pa VDD unit${k}a iref pa unit${k}a unit${k}b iref pb unit${k}b $drain vcp
+            }
+        }
+    }
+    return $devices
+}
+
 set feed 0
+set line 0
 set rows [llength $pmos_rows]
+set pmos_east 0
 for {set row 0} {$row < $rows} {incr row} {
     set base [expr {$pmos_base + ($rows - 1 - $row) * $pmos_pitch}]
     set top [expr {$base + 20}]
@@ -188,42 +233,76 @@ for {set row 0} {$row < $rows} {incr row} {
     set x [expr {$x + [width pb_dummy] + $gap}]
 
     set previous ""
-    foreach unit [lindex $pmos_rows $row] {
-        if {$unit eq "c"} {
-            set source [expr {$feed ? "feed$feed" : "VDD"}]
-            incr feed
-            set drain [expr {$feed < $feeds ? "feed$feed" : "cng"}]
-        } else {
-            set source VDD
-            set drain [dict get $pmos_net $unit]
-        }
-        lassign [put pa $x $top] a_west a_east
-        set x [expr {$x + [width pa] + $gap}]
-        lassign [put pb $x $top] b_west b_east
-        set x [expr {$x + [width pb] + $gap}]
-        bridge $a_east $b_west [expr {$top - 10}] $top
-        if {$source eq $previous} {
-            bridge $previous_east $a_west [expr {$top - 10}] $top
+    set cascodes {}
+    foreach {cell source drain gate} [pmos_devices [lindex $pmos_rows $row]] {
+        lassign [put $cell $x $top] west east
+        set cx [expr {($west + $east) / 2.0}]
+        set x [expr {$x + [width $cell] + $gap}]
+        if {$source eq $previous && $source ni $channel} {
+            bridge $previous_east $west [expr {$top - 10}] $top
             set columns [lrange $columns 0 end-2]
         } else {
-            lappend columns $a_west $source
+            lappend columns $west $source
         }
-        lappend columns $b_east $drain
+        lappend columns $east $drain
         set previous $drain
-        set previous_east $b_east
+        set previous_east $east
+
+        # the small diode reaches the tracks on m1 and ties its gate to its drain
+        if {$cell eq "pa_dummy"} {
+            gate_tie $west [expr {$top - 13.435}] [expr {$top - 13}]
+            lappend cascodes break
+        } elseif {$cell eq "pb_dummy"} {
+            gate_tie $west [expr {$base - 0.435}] $base
+        } elseif {$cell eq "pl"} {
+            rect m1 [expr {$west - 0.115}] [expr {$top - 10}] [expr {$west + 0.115}] $top
+            rect m1 [expr {$east - 0.115}] [expr {$top - 10}] [expr {$east + 0.115}] $top
+            set y [gate_y_bottom pl $top]
+            rect m1 $cx [expr {$y - 0.115}] [expr {$east + 0.115}] [expr {$y + 0.115}]
+        } elseif {$gate eq "vcp"} {
+            lappend cascodes $cx
+        }
     }
-    set bar_end [expr {$b_east - 0.165}]
+    set bar_end [expr {$east - 0.165}]
 
     lassign [put pa_dummy $x $top] west east
-    gate_tie $west [expr {$top - 10.435}] [expr {$top - 10}]
+    gate_tie $west [expr {$top - 13.435}] [expr {$top - 13}]
     lappend columns $west VDD $east VDD
     set array_east [expr {$x + [width pa_dummy]}]
+    set pmos_east [expr {max($pmos_east, $array_east + 1.0)}]
 
     set gate [gate_y pa $top]
     gate_bar [expr {$start - 0.8}] $bar_end $gate
     via 1 [expr {$start - 0.8}] $gate
     track -1.0 [expr {$start - 0.8}] $gate 0.18
     reach iref $gate
+
+    # cascode gates on a bar under the row, which starts east of the dummy's
+    # gate tie and is broken round a dummy unit, with m2 across the gap
+    set gate [gate_y_bottom pb $top]
+    set segments {}
+    set segment {}
+    foreach cx [concat $cascodes break] {
+        if {$cx ne "break"} {
+            lappend segment $cx
+        } elseif {[llength $segment]} {
+            lappend segments [expr {[lindex $segment 0] - 3.0}] [lindex $segment end]
+            set segment {}
+        }
+    }
+    set west_end -1.0
+    foreach {x1 x2} $segments {
+        gate_bar $x1 $x2 $gate
+        via 1 $x1 $gate
+        track $west_end $x1 $gate 0.18
+        if {$west_end > 0} {
+            via 1 $west_end $gate
+        }
+        set west_end $x2
+    }
+    if {[llength $segments]} {
+        reach vcp $gate
+    }
 
     # the feed node between the two c rows rises on m3 at its first column
     foreach {column net} $columns {
@@ -246,12 +325,14 @@ for {set row 0} {$row < $rows} {incr row} {
         track -1.0 $far($net) $level($net)
         reach $net $level($net)
     }
+    if {[info exists far(vcp)]} {
+        set vcp_track_east $far(vcp)
+    }
     array unset far
     set vdd $level(VDD)
     via 1 [expr {$ring_west - $tap / 2}] $vdd
     via 1 [expr {$array_east + 1.0 + $tap / 2}] $vdd
 }
-set pmos_east [expr {$array_east + 1.0}]
 set pmos_top [expr {$pmos_base + ($rows - 1) * $pmos_pitch + 20}]
 
 foreach net [array names riser_y] {
@@ -259,8 +340,10 @@ foreach net [array names riser_y] {
         [expr {$riser($net) + 0.3}] [tcl::mathfunc::max {*}$riser_y($net)]
 }
 
-# main nmos sinks: d sink diode, 0 to 3 main sinks
-set nmos_row {0 1 d 2 3}
+# main nmos sinks: d sink diode units, 0 to 3 main sinks, each two lower
+# devices and a cascode; then the two line diodes of two devices each, n for
+# vcn and s, which pulls the vcp line, all four on vcn
+set nmos_row {0 d 1 2 d 3}
 set nmos_net {d ng 0 imn0 1 imn1 2 imn2 3 imn3}
 set nmos_track {VSS 8.9 ng 7.3 imn0 5.7 imn1 4.1 imn2 2.5 imn3 0.9}
 set top 10.0
@@ -272,6 +355,7 @@ gate_tie $west -0.39 0
 lappend columns $west VSS $east VSS
 set x [expr {$x + [width na_dummy] + $gap}]
 
+set cascodes {}
 foreach unit $nmos_row {
     lassign [put nb $x $top] c_west c_east
     set x [expr {$x + [width nb] + $gap}]
@@ -282,19 +366,52 @@ foreach unit $nmos_row {
     bridge $c_east $b_west 0 $top
     bridge $b_east $a_west 0 $top
     lappend columns $c_west VSS $a_east [dict get $nmos_net $unit]
+    lappend cascodes [expr {($a_west + $a_east) / 2.0}]
 }
 set bar_end [expr {$a_east - 0.165}]
+
+# each line diode's devices are joined on m1 and reach the tracks on m1
+set line_gates {}
+foreach drain {vcn vcp} {
+    lassign [put nl $x $top] d1_west d1_east
+    set x [expr {$x + [width nl] + $gap}]
+    lassign [put nl $x $top] d2_west d2_east
+    set x [expr {$x + [width nl] + $gap}]
+    bridge $d1_east $d2_west [expr {$top - 1.0}] $top
+    foreach column [list $d1_west $d2_east] {
+        rect m1 [expr {$column - 0.115}] 0 [expr {$column + 0.115}] $top
+    }
+    lappend line_gates [expr {($d1_west + $d1_east) / 2.0}] [expr {($d2_west + $d2_east) / 2.0}]
+    lappend columns $d1_west VSS
+    if {$drain eq "vcp"} {
+        set vcp_column $d2_east
+    } else {
+        set vcn_column $d2_east
+    }
+}
 
 lassign [put nb_dummy $x $top] west east
 gate_tie $west -0.39 0
 lappend columns $west VSS $east VSS
 set array_east [expr {$x + [width nb_dummy]}]
 
-set gate [gate_y na $top]
+set gate [gate_y nb $top]
 gate_bar [expr {$start - 0.8}] $bar_end $gate
 via 1 [expr {$start - 0.8}] $gate
 track -1.0 [expr {$start - 0.8}] $gate 0.18
 reach ng $gate
+
+# cascode and line gates on a vcn bar under the row, with the vcn diode's drain
+set gate [gate_y_bottom na $top]
+set first [expr {[lindex $cascodes 0] - 3.0}]
+gate_bar $first [lindex $line_gates end] $gate
+foreach cx $line_gates {
+    rect m1 [expr {$cx - 0.115}] $gate [expr {$cx + 0.115}] [gate_y_bottom nl $top]
+}
+rect m1 [expr {$vcn_column - 0.115}] $gate [expr {$vcn_column + 0.115}] 0
+via 1 $first $gate
+track -1.0 $first $gate 0.18
+reach vcn $gate
 
 foreach {column net} $columns {
     set far($net) [expr {$column + 0.4}]
@@ -313,6 +430,14 @@ via 1 [expr {$ring_west - $tap / 2}] $vss
 via 1 [expr {$array_east + 1.0 + $tap / 2}] $vss
 set nmos_east [expr {$array_east + 1.0}]
 
+# the vcp diode's drain rises on m3 to the vcp track of the bottom pmos row,
+# between the vss and ng tracks
+set y [expr {$pmos_base + [dict get $pmos_track vcp]}]
+stack 2 $vcp_column 8.1
+via 2 $vcp_column $y
+rect m3 [expr {$vcp_column - 0.3}] 8.1 [expr {$vcp_column + 0.3}] $y
+track $vcp_track_east $vcp_column $y
+
 ring $ring_west -1.5 $nmos_east 11.5 psd psc
 ring $ring_west [expr {$pmos_base - 1.5}] $pmos_east [expr {$pmos_top + 1.5}] nsd nsc
 for {set row 1} {$row < $rows} {incr row} {
@@ -325,18 +450,17 @@ rect nwell [expr {$ring_west - 1.5}] [expr {$pmos_base - 3.0}] \
 # compensation columns, slots bottom to top: 0 to 3 taps, g diode, c copy into
 # the pmos diode, d dummy on the rail
 # the second nmos column is the first upside down with one diode unit traded
-# for a tap 2 unit, which keeps every group's centroid within 3.5 um of the
-# array's centre
+# for a tap 2 unit and one diode unit more in its middle
 set nmos_columns {
     {d g g 1 g g 0 2 c g g 1 g 3 g g 1 g g 0 2 c g g 1 g g d}
-    {d g g 1 g g c 2 0 g g 1 g 2 3 g 1 g g c 2 0 g g 1 g g d}
+    {d g g 1 g g c 2 0 g g 1 g 2 g 3 g 1 g g c 2 0 g g 1 g g d}
 }
 set pmos_columns {
     {d 1 0 2 g 1 3 1 0 2 g 1 2 1 g 2 0 1 3 1 g 2 0 1 d}
 }
 set slot_pitch 2.6
 set column_pitch 32.0
-set comp_base [expr {-4.9 - 28 * $slot_pitch}]
+set comp_base [expr {-4.9 - 29 * $slot_pitch}]
 set comp_bottom [expr {$comp_base - 9.0}]
 
 proc comp {side columns inner_west} {
@@ -475,7 +599,7 @@ set nmos_comp [comp n $nmos_columns $ring_west]
 set pmos_comp [comp p $pmos_columns [expr {[dict get $nmos_comp east] + 3.0 + $tap}]]
 
 # cascode gates, the diode strap and the copy into the pmos diode
-foreach {side net} {n ng p iref} {
+foreach {side net} {n vcn p vcp} {
     set section [set ${side}mos_comp]
     set x [dict get $section cascode_x]
     set y [dict get $section cascode_in]
@@ -511,7 +635,7 @@ for {set k 0} {$k < [llength $channel]} {incr k} {
     }
     set low [tcl::mathfunc::min {*}$ys]
     rect m3 [expr {$x - 0.4}] [expr {$low - 1.0}] [expr {$x + 0.4}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
-    if {$net ni {ng cng}} {
+    if {$net ni {ng cng vcp vcn}} {
         pin $net $x [expr {$low - 1.0}]
     }
 }
