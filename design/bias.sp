@@ -76,7 +76,9 @@ XMib_gm_c ib_gm vcpb ib_gm_m VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=
 * density holds the drains under it 0.35 V to 0.5 V below VDD
 XRlinep VDD linep VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMlinep_d vcpb vcpb linep VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlinep_n vcpb ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* the sink is cascoded on VREF, because its current followed vcpb and let the line move 70 mV/V
+XMlinep_k vcpb VREF linep_k VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlinep_n linep_k ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMib_ota_1 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_ota_2 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_gm2_1 ib_gm2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
