@@ -55,25 +55,34 @@ XMfeed2_a2 feedm2 iref feed2_a_1 VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.
 XMfeed2_b ng vcp feedm2 VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * sink diode, two nmos units, lower gates on the cascode drains
+* each sink-diode unit and main sink unit stands on 200 kOhm of res_high_po, which degenerates
+* the sink diode's noise that every tap copies at once. the drop is about 0.18 V at every corner,
+* because iref is set by the bias's own res_high_po
 XMsref1_b ng vcn srefm1 VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsref1_a1 sref1_a_1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsref1_a1 sref1_a_1 ng sref1_s VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRsref1 sref1_s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMsref1_a2 srefm1 ng sref1_a_1 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsref2_b ng vcn srefm2 VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsref2_a1 sref2_a_1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsref2_a1 sref2_a_1 ng sref2_s VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRsref2 sref2_s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMsref2_a2 srefm2 ng sref2_a_1 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* main sinks
+* main sinks, each on its own 200 kOhm
 XMsnk0_b imn0 vcn snkm0 VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsnk0_a1 snk0_a_1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsnk0_a1 snk0_a_1 ng snk0_s VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRsnk0 snk0_s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMsnk0_a2 snkm0 ng snk0_a_1 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsnk1_b imn1 vcn snkm1 VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsnk1_a1 snk1_a_1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsnk1_a1 snk1_a_1 ng snk1_s VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRsnk1 snk1_s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMsnk1_a2 snkm1 ng snk1_a_1 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsnk2_b imn2 vcn snkm2 VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsnk2_a1 snk2_a_1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsnk2_a1 snk2_a_1 ng snk2_s VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRsnk2 snk2_s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMsnk2_a2 snkm2 ng snk2_a_1 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMsnk3_b imn3 vcn snkm3 VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XMsnk3_a1 snk3_a_1 ng VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMsnk3_a1 snk3_a_1 ng snk3_s VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XRsnk3 snk3_s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=200
 XMsnk3_a2 snkm3 ng snk3_a_1 VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * cascode lines
@@ -86,9 +95,13 @@ XMline_src3 line_src_3 iref line_src_2 VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16
 XMline_src4 line_src_4 iref line_src_3 VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XMline_src5 line_src_5 iref line_src_4 VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
 XMline_src6 vcn iref line_src_5 VDD sky130_fd_pr__pfet_01v8_lvt w=13 l=16 ad=3.77 as=3.77 pd=26.58 ps=26.58
-XMline_n1 line_n_1 vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMline_n1 line_n_1 vcn line_s VSS sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMline_n2 vcn vcn line_n_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XMline_snk1 line_snk_1 vcn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMline_snk1 line_snk_1 vcn line_s VSS sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* both line stacks stand on one 300 kOhm, which their two thirds of a unit turn into the sinks'
+* own drop. vcn rises with the degeneration, and the sinks' lower pairs keep 0.26 V at slow_cold
+* with 1.62 V and the switch in series
+XRline line_s VSS VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XMline_snk2 vcp vcn line_snk_1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMline_p vcp vcp VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.5 l=15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

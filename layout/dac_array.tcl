@@ -70,6 +70,33 @@ device nb_dummy $nfet nfet {w 10 l 20 topc 0 botc 1}
 device nunit $nfet nfet {w 1.5 l 20 polycov 50 viagate 50}
 device ncas $nfet nfet {w 1.5 l 2.5}
 
+# snake resistors, both ends at the bottom. the kit draws only the xpc
+# contacts, so each end gets an mcon strip. a finger of 12.64 um extracts as
+# l=200 and one of 12.55 um as l=300, because every bend counts short
+proc resistor {name fingers length} {
+    global cells
+    load dac_array_$name -silent
+    box values 0 0 0 0
+    sky130::sky130_fd_pr__res_high_po_0p35_draw [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list l $length nx $fingers snake 1 guard 0]]
+    box values -100000 -100000 100000 100000
+    select area xpc
+    lassign [select bbox] x1 y1 x2 y2
+    select clear
+    set y [expr {($y1 + $y2) / 400.0}]
+    set half [expr {($y2 - $y1) / 400.0 - 0.18}]
+    set ends {}
+    foreach x [list [expr {$x1 / 200.0 + 0.175}] [expr {$x2 / 200.0 - 0.175}]] {
+        box values [um [expr {$x - 0.085}]] [um [expr {$y - $half}]] [um [expr {$x + 0.085}]] [um [expr {$y + $half}]]
+        sky130::mcon_draw vert
+        lappend ends $x
+    }
+    dict set cells $name [dict create ends $ends end_y $y bottom [expr {-$length / 2.0}]]
+}
+
+resistor runit 16 12.64
+resistor rline 24 12.55
+
 load dac_array -silent
 
 proc param {cell key} {
@@ -91,6 +118,17 @@ proc put {cell x top} {
         parent [um $cx] [um [expr {$top - [param $cell w] / 2.0}]]
     set side [expr {$l / 2.0 + 0.145}]
     return [list [expr {$cx - $side}] [expr {$cx + $side}]]
+}
+
+# place a resistor with its west end at x and its bottom edge at bottom, and
+# return the x of both ends and their y
+proc put_resistor {cell x bottom} {
+    lassign [param $cell ends] west east
+    set cx [expr {$x - $west}]
+    set cy [expr {$bottom - [param $cell bottom]}]
+    box values 0 0 0 0
+    getcell dac_array_$cell child 0 0 parent [um $cx] [um $cy]
+    return [list $x [expr {$cx + $east}] [expr {$cy + [param $cell end_y]}]]
 }
 
 proc gate_y {cell top} {
@@ -179,7 +217,7 @@ set pmos_track {VDD 18.9 iref 17.3 ng 15.7 cng 15.7 imp0 14.1 vcn 14.1 imp1 12.5
 set riser_track 12.5
 set lines 6
 set pmos_pitch 23.0
-set pmos_base 16.5
+set pmos_base 30.5
 
 # devices of a row as cell, source, drain and gate
 proc pmos_devices {kinds} {
@@ -350,6 +388,12 @@ set top 10.0
 set x $start
 set columns {}
 
+# the resistors stand in a band over the row, each at the same offset over its
+# own unit. the band keeps the row's common centroid, and every resistor has
+# the same empty surroundings, so it needs no dummies
+set band 12.0
+set band_top 25.5
+
 lassign [put na_dummy $x $top] west east
 gate_tie $west -0.39 0
 lappend columns $west VSS $east VSS
@@ -365,13 +409,22 @@ foreach unit $nmos_row {
     set x [expr {$x + [width na] + $gap}]
     bridge $c_east $b_west 0 $top
     bridge $b_east $a_west 0 $top
-    lappend columns $c_west VSS $a_east [dict get $nmos_net $unit]
+    lappend columns $a_east [dict get $nmos_net $unit]
+
+    # the unit's resistor stands over it, from the lower source to vss on m2
+    lassign [put_resistor runit $c_west $band] source ground y
+    via 1 $c_west 9.75
+    via 1 $c_west $y
+    rect m2 [expr {$c_west - 0.18}] 9.75 [expr {$c_west + 0.18}] $y
+    via 1 $ground $y
+    rect m2 [expr {$ground - 0.18}] [dict get $nmos_track VSS] [expr {$ground + 0.18}] $y
     lappend cascodes [expr {($a_west + $a_east) / 2.0}]
 }
 set bar_end [expr {$a_east - 0.165}]
 
 # each line diode's devices are joined on m1 and reach the tracks on m1
 set line_gates {}
+set line_sources {}
 foreach drain {vcn vcp} {
     lassign [put nl $x $top] d1_west d1_east
     set x [expr {$x + [width nl] + $gap}]
@@ -382,7 +435,7 @@ foreach drain {vcn vcp} {
         rect m1 [expr {$column - 0.115}] 0 [expr {$column + 0.115}] $top
     }
     lappend line_gates [expr {($d1_west + $d1_east) / 2.0}] [expr {($d2_west + $d2_east) / 2.0}]
-    lappend columns $d1_west VSS
+    lappend line_sources $d1_west
     if {$drain eq "vcp"} {
         set vcp_column $d2_east
     } else {
@@ -394,6 +447,17 @@ lassign [put nb_dummy $x $top] west east
 gate_tie $west -0.39 0
 lappend columns $west VSS $east VSS
 set array_east [expr {$x + [width nb_dummy]}]
+
+# both line diodes' sources on one m1 bar over the row into the line resistor
+lassign $line_sources west east
+lassign [put_resistor rline $west $band] source ground y
+foreach column $line_sources {
+    rect m1 [expr {$column - 0.115}] $top [expr {$column + 0.115}] 11.35
+}
+rect m1 [expr {$west - 0.115}] 11.05 [expr {$east + 0.115}] 11.35
+rect m1 [expr {$west - 0.115}] 11.05 [expr {$west + 0.115}] $y
+via 1 $ground $y
+rect m2 [expr {$ground - 0.18}] [dict get $nmos_track VSS] [expr {$ground + 0.18}] $y
 
 set gate [gate_y nb $top]
 gate_bar [expr {$start - 0.8}] $bar_end $gate
@@ -438,7 +502,7 @@ via 2 $vcp_column $y
 rect m3 [expr {$vcp_column - 0.3}] 8.1 [expr {$vcp_column + 0.3}] $y
 track $vcp_track_east $vcp_column $y
 
-ring $ring_west -1.5 $nmos_east 11.5 psd psc
+ring $ring_west -1.5 $nmos_east $band_top psd psc
 ring $ring_west [expr {$pmos_base - 1.5}] $pmos_east [expr {$pmos_top + 1.5}] nsd nsc
 for {set row 1} {$row < $rows} {incr row} {
     set y [expr {$pmos_base + ($row - 1) * $pmos_pitch + 21.2}]
