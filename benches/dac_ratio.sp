@@ -5,11 +5,9 @@ dac array full scale over the reference current
 .csparam iref_value={iref_value}
 
 Vdd VDD 0 {vdd}
-Iref iref 0 {iref_value}
-
-* the ideal sink has no compliance, so the operating point is started near the running state;
-* without it ngspice can settle with iref hundreds of kilovolts below ground
-.nodeset v(iref)={vdd-0.8}
+* reference sink with a compliance of about 50 mV, because an ideal sink let ngspice settle
+* with iref hundreds of kilovolts below ground in some mismatch samples
+Biref iref 0 i={iref_value}*tanh(max(v(iref), 0)/0.05)
 xdac iref imp0 imp1 imp2 imp3 imn0 imn1 imn2 imn3 icp0 icp1 icp2 icp3 icn0 icn1 icn2 icn3
 + VDD 0 dac_array
 

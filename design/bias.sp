@@ -9,7 +9,7 @@ XMcore_n2 ng ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20
 * the cascode on VREF holds the drains of these units still, since at l=1 they would let
 * the core current follow the supply by about 12 %/V, which reaches the input Gm's tail;
 * with their drains lower, eleven units and not nine give the same 1 uA
-XMcore_kc pg VREF kd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMcore_kc pg vref_f kd VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMcore_k1 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcore_k2 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMcore_k3 kd ng rc VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -77,11 +77,17 @@ XMib_gm_c ib_gm vcpb ib_gm_m VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=
 XRlinep VDD linep VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 XMlinep_d vcpb vcpb linep VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the sink is cascoded on VREF, because its current followed vcpb and let the line move 70 mV/V
-XMlinep_k vcpb VREF linep_k VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlinep_k vcpb vref_f linep_k VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlinep_n linep_k ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMib_ota_1 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_ota_2 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_gm2_1 ib_gm2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascode gates on VREF through a low-pass
+* the pair's cascodes, the core's cascode and the vcpb sink take VREF through 1 MOhm and
+* 5 pF, so that VREF reaches the regulation loop through the pair's gate alone
+XRvref_f VREF vref_f VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+XCvref_f vref_f VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 
 * regulation amplifier
 * two core diode units, 1 uA
@@ -94,8 +100,8 @@ XMtail2 tail ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20
 XMin_ref aon VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMin_fb adn vcm tail VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * w/l of 100 leaves the pair about 50 mV of drain-source voltage at slow_cold
-XMcas_o ao VREF aon VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
-XMcas_d ad VREF adn VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMcas_o ao vref_f aon VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
+XMcas_d ad vref_f adn VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=1 ad=29 as=29 pd=200.58 ps=200.58
 * lvt loads keep ao high enough for the input pair at slow_cold, l=8 for their flicker
 XMload_d ad ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMload_o ao ad VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
