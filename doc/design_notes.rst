@@ -611,9 +611,235 @@ Noise and supply rejection at 1111
   nominal PSRR at 1111 is 65.7 dB at tt, 64.5 dB at slow_cold and 67.7 dB at
   fast_hot against 80 dB. The array's sink diode and feed (2.7 and 0.5 of
   7.3 uV2 of excess at the highest R x C) and the DAC sources' output
-  conductance remain. The next step is a series-parallel sink diode and feed
-  in the array and true cascodes on the DAC sources with a bias line of their
-  own, both layout changes. Both rows stand in ``signoff/pending``.
+  conductance remained. The nominal PSRR row is met since the cascodes and
+  the bias's supply paths of the next section, and the ratio row is still
+  open.
+
+DAC cascodes and the supply paths
+---------------------------------
+
+The locked PSRR row read 58.5 dB at slow_cold with the DAC at 1111 and
++100 mV, and the nominal circuit set it. ``psrr_paths`` feeds each block of
+the first-integrator bench from a supply of its own and prints each block's
+share of the input-referred supply gain with its phase. Its total equals the
+psrr bench's nominal figure to five digits at every corner. On the last
+landing's tree it read the DAC array 60.8 dB, the switch gates 65.1 dB, the
+bias 70.0 dB and gm_input 90.8 dB at slow_cold (total 58.8 dB), and 62.8,
+90.8, 71.7 and 102.7 dB at tt (total 65.7 dB). Both leading paths acted
+through the self-cascoded units' output resistance. The array now has true
+cascodes on lines of its own and the bias was mended path by path, as below.
+With every change in, the shares at slow_cold are 83.5 dB for the array,
+95.6 dB for the gates and 91.0 dB for the bias, the worst of 20 mismatch
+samples is 80.9 dB, and the noise at 1111 is 2.84 uV at tt and 3.15 uV at
+the highest R x C (``signoff sim``, extracted array of be6b0a9).
+
+DAC unit on true cascodes
+  A unit is two long devices in series under a true cascode. The pmos unit is
+  two pfet_01v8_lvt of w = 13, l = 16 under a w = 20, l = 10 cascode on
+  ``vcp``, and the nmos unit two nfet_01v8 of w = 10, l = 20 under a
+  w = 10, l = 10 cascode on ``vcn``. The lines are made in the array from a
+  third of a unit (0.29 uA): six lower pmos devices in series feed an nmos
+  diode (``vcn``, referred to VSS), and a copy of that diode pulls the same
+  current from a pmos diode (``vcp``, referred to VDD), so both start with
+  iref. The reference diode is seven units in wide-swing form, with the lower
+  gates on the cascodes' drain (the iref port). With an ideal Iref, the array
+  at 1111, the switches in series and the virtual grounds at 1.0 V, the taps'
+  supply-dependent current is 1.10, 1.90 and 1.08 nA/V at tt, slow_cold and
+  fast_hot, against about 50 nA/V of the self-cascoded units (schematic).
+
+Long single devices
+  Cause: the kit's models stop at l = 20.2 um, so a single l = 40 device has
+  no model.
+  Fix: series stacks of two devices.
+
+Iref node at slow_cold
+  Cause: two w = 10, l = 20 pmos devices in series (w/l of 1/4) took the iref
+  node to 0.52 V at slow_cold, against about 0.70 V before, which leaves the
+  bias's cascoded sink legs no room.
+  Fix: w = 13, l = 16 (w/l of 13/32). The iref node sits at 0.68 V at
+  slow_cold, 1.01 V at tt and 1.33 V at fast_hot.
+
+Line sizes
+  Cause: the first lines left 0.14 V across the lower stacks, which ran in
+  triode, and the taps moved by 40 nA/V. nfet_01v8 at w = 0.42 um fails the
+  ss model check (negative Pclm).
+  Fix: lines re-sized until the lower stack keeps 0.26 V at slow_cold, with
+  line devices of w = 0.5 um or more.
+
+Feed and sink diode
+  Cause: as series-parallel stacks of four units at one unit's current, the
+  sinks read 0.6% to 2% high and the feed 1% low, changing with the corner,
+  and the sinks' full scale reached 0.581 against 0.5747.
+  Fix: two whole units each, at two units' current (about 1.6 uW). The sinks
+  over the sources read 1.0002 at every corner and the full scale 0.5714 to
+  0.5716. Units of w = 20 on the nmos side moved the noise from 3.080 to
+  3.073 uV only, so w = 10 was kept.
+
+Compensation chain
+  Cause: with the main unit's lower devices saturated under a cascode, the
+  old chain of twelve self-cascoded units no longer matched a unit.
+  Fix: 24 lower devices in series under one cascode on ``vcp`` into a diode
+  of 30 compensation units (29 gave +3.7% on the compensation unit, 30 gives
+  -0.5% on the sources and -1.3% on the sinks). Every compensation cascode
+  and the copy cascode sit on the lines. The extracted compensation unit over
+  the main unit is 0.00272 to 0.00274 at tt, 0.00267 to 0.00269 at slow_cold
+  and 0.00271 to 0.00279 at fast_hot, and the row ``comp_ratio`` of
+  ``signoff/dac_array.toml`` holds it within 5% of 0.002729.
+
+Headroom
+  From an operating point with the switch in series, as drain-source voltage
+  over saturation voltage: at slow_cold with the virtual ground at 0.98 V and
+  1.02 V the pmos stack's drain-side device keeps 0.261/0.147 V and the pmos
+  cascode 0.299/0.098 V to 0.262/0.099 V, the nmos stack's drain-side device
+  0.235/0.094 V and the nmos cascode 0.613/0.072 V; at fast_hot with 1.62 V
+  the pmos cascode keeps 0.209/0.157 V and the compensation source cascode
+  0.128/0.069 V. The source-side device of each stack sits in triode, as a
+  stack does.
+
+Layout
+  The pmos rows are ``{chain x 12, line x 6}``, ``{r r 0 r 1 r r}``,
+  ``{f r 2 x 3 r f}`` and ``{chain x 12, cascode, vcp diode}``, where ``x`` is
+  a shorted dummy unit that keeps the two main rows' centroids together, and
+  the nmos row is ``{0 d 1 2 d 3}`` with the two line diodes. The cascode
+  gates run on bars under the rows. The degeneration resistors are snakes of
+  the kit's 0.35 um res_high_po, one over each nmos unit at the same offset
+  in the row's order, so that each extracts as one device. The block is
+  456.3 um by 211.8 um, and the extracted array has 204 devices (163 before
+  the cascodes).
+
+Sink degeneration
+  Cause: with the cascodes in, the sink diode's lower devices (13.5% of the
+  output noise power at tt in the 1111 state) and the sinks' lower devices
+  (6.7%) led the array's share, since the sink diode's noise is copied into
+  every tap at once.
+  Fix: 200 kOhm of res_high_po (w = 0.35 um, l = 200 um) under every sink
+  and sink-diode unit. Its drop, 0.9 V/7 x 200 k/145 k, is 0.17 V to 0.18 V
+  at every corner because iref comes from the same poly. Lengthening the
+  vcn diode alone raised the line by 60 mV only (w = 0.5 um has no model
+  past l = 20 um) and left the lower pair 0.137 V at slow_cold, so both line
+  stacks now stand on one 300 kOhm, which their two thirds of a unit turn
+  into the sinks' own drop. The lower pair keeps 0.261 V (Vdsat 0.092 V) at
+  slow_cold and 0.327 V (0.149 V) at fast_hot with 1.62 V. The array's share
+  of the noise power at tt fell from 24.2% to 8.2%, and the noise at 1111
+  from 3.13 to 2.84 uV at tt and from 3.42 to 3.15 uV at the highest R x C
+  (extracted array). The compensation unit rose by 1.7%, since its lower
+  devices see 0.18 V more, and lies 1.5% under its row's upper limit at
+  fast_hot.
+
+Supply paths of the bias
+  The bias's share of the PSRR at 1111 with +100 mV was 71.7 dB at tt,
+  70.0 dB at slow_cold and 73.2 dB at fast_hot (``psrr_paths``, extracted
+  array of the last landing). Feeding its parts from supplies of their own,
+  with each mirror's gate referred to its own supply, put the input Gm's tail
+  current first: the ib_gm output units' own output conductance (74.5 dB at
+  slow_cold) and the core (79.3 dB). The Iref path netted 78 dB only because
+  the regulation amplifier (62.4 dB) and the pass devices (59.3 dB) cancelled
+  the copy (54.7 dB).
+
+Iref sink legs
+  Cause: the array's reference diode is referred to VDD, so the iref node
+  follows the supply, and the self-cascoded sink legs turned that into
+  18 nA/V to 20 nA/V of Iref, which every tap copies.
+  Fix: a true cascode over each leg on a line referred to VSS (``vcs``), from
+  an eighth of the copy's current through a cascode replica and a long
+  res_high_po. Iref moves by 5.6 nA/V to 7.5 nA/V, and the nominal PSRR with
+  the old array rose from 65.7, 58.8 and 67.6 dB to 72.3, 61.7 and 74.8 dB
+  at tt, slow_cold and fast_hot. The first cascodes (w = 40, l = 10) put
+  1200 um2 of gate on the line, which its 0.39 uA charged in 20 us, and the
+  start-up took 22.7 us at slow_cold; cascodes of w = 10, l = 2 take it back
+  to 11.9 us.
+
+Start-up bench integration
+  Cause: at the end of the ramp the trapezoidal rule left a displacement
+  current ringing from step to step on the DAC's large gate node. It read as
+  a 1.2% error of Iref at slow_cold 90 us after the ramp, with every node of
+  the bias at its operating point to 1 uV, and the bench gave no time.
+  With reltol 1e-4 the error fell to 0.32%.
+  Fix: the bench's transient integrates with gear. The error is then 0.016%,
+  the same as the operating point.
+
+Input Gm tail current
+  Cause: the five ib_gm output units had their drains on the Gm's reference
+  diode, so the Gm tails followed VDD by 1.8%/V at tt and 2.7%/V at
+  slow_cold.
+  Fix: one cascode over the five units on a line referred to VDD (``vcpb``),
+  from a quarter of a core unit through a long resistor and a replica of the
+  cascode. The first line resistor (w = 0.35, l = 2500) pulled the line to
+  0.04 V at slow_cold with the outputs in triode, and the bias share rose by
+  0.5 dB only; at l = 1000 the outputs keep 0.37 V to 0.49 V and the share is
+  74.4, 73.9 and 75.2 dB.
+
+Regulation amplifier
+  Cause: the Miller capacitor from ao to vcmvg. As ao follows VDD, the
+  capacitor draws jwC of the ripple from the pair, which at 1 kHz took vcm
+  1.8 mV/V at tt and 2.5 mV/V at slow_cold off VREF.
+  Fix: the pair's drains are cascoded (lvt, w = 100, l = 1, gates on VREF)
+  and the capacitor returns into the cascode's source, which does not follow
+  VDD. vcm moves by 41 uV/V to 70 uV/V and Iref by 0.6 nA/V to 1.3 nA/V. The
+  bias share is 76.7, 76.0 and 77.0 dB, and the bias loop's phase margin
+  rises to 76 deg at fast_hot. The pair keeps about 50 mV of drain-source
+  voltage at slow_cold, in weak inversion. Cascode gates on vcmvg left the
+  loop with no phase margin.
+
+Core
+  Cause: the core's pmos unit had its drain on ng, so the core current
+  followed VDD through its output conductance (pg moved 1.07 mV/V against
+  VDD at slow_cold).
+  Fix: that unit under a cascode on ``vcpb``. pg moves by 0.49 mV/V, ib_gm
+  by 0.98%/V at slow_cold, and the bias share is 79.3, 79.8 and 78.3 dB. The
+  core current fell by 2% (tail target 0.2047 V against 0.2086 V at tt). The
+  start-up takes 9.6, 15.4 and 6.1 us, and the bench gives no time at tt and
+  slow_cold with the start-up device left out.
+
+Cascode line of the core
+  Cause: the vcpb line's sink (lvt, l = 4) had its drain on the line itself,
+  so its current followed VDD and the line moved 71 mV/V against VDD at tt.
+  The core's pmos unit then saw its drain voltage change, and pg moved
+  0.5 mV/V against VDD.
+  Fix: the sink is cascoded on VREF. The line moves 2 mV/V to 6 mV/V, pg
+  0.28 mV/V to 0.30 mV/V, and the bias share is 86.3, 91.0 and 86.6 dB at
+  tt, slow_cold and fast_hot with the cascoded array. The nominal PSRR at
+  1111 is 84.8, 83.4 and 87.6 dB (``psrr`` and ``psrr_paths``, extracted
+  array of c7d61fb). The start-up takes 18.8, 26.8 and 6.4 us.
+
+Copy of the pass devices as stacks
+  The copy (5.6% of the output noise power at tt in the 1111 state) was
+  drawn as two stacks of two pass units in series, the pass's w/l at four
+  times the gate area. The noise went from 3.13 to 3.08 uV at tt and the
+  ratio from 1.30 to 1.28, but the stacks carried 2.2% less than half the
+  pass current, which moved Iref by as much and left the first integrator
+  311 mV off at 1111 with +100 mV. The single w = 40, l = 20 copy was kept.
+
+
+Noise ratio
+  The noise at 1111 over that at 1010 is 1.24 at tt (2.84 uV over 2.29 uV)
+  against the project's 1.15, after the cascodes with the old gate area
+  kept, the two-unit feed and sink diode and the sinks' degeneration. The
+  array is now 8% of the output noise power at tt in the 1111 state, gm_input
+  about 45% and the bias about 20% (the copy 5.6%, the core 5% through the
+  input Gm's tails, the pass devices 2.8%). The row stays in
+  ``signoff/pending``.
+
+Model HD3 against the hd3 circuit
+  The model's HD3 at 50 mV and 1 kHz stood 2.07 dB from the transconductor's
+  output current in the hd3 circuit at fast_hot. The fit is not the cause.
+  Chebyshev fits of order 5 to 13 over +-140 mV, fits of order 5 to 9 over
+  +-60 mV to +-100 mV and a cubic spline through the swept points all give
+  -99.155 dBc within 0.001 dB, and a gm_input with its outputs held at the
+  virtual grounds' operating point gives the same within 0.001 dB at every
+  corner. The same copy with its outputs driven to follow the hd3 circuit's
+  virtual grounds reproduces the circuit's -101.19 dBc. In that circuit ota1
+  drives x1 to 0.53 V a side into 150 kOhm, which leaves 0.48 mV on the
+  virtual grounds with a 7.5 uV third harmonic at fast_hot, and the Gm's
+  output conductance turns it into current that cancels part of the Gm's own
+  third harmonic. The loop takes x1 to 0.22 V at most. The model now takes
+  its HD3 at the transient's own 50 mV (the loop's -6 dBFS is 50.12 mV, which
+  put 0.04 dB on the model's side), which gives 2.03 dB at fast_hot, 1.06 dB
+  at tt and 0.45 dB at slow_cold (``model_extreme`` block runs at each
+  corner), and prints the held transient's HD3 and a spline HD3 of the sweep
+  beside it. The row stays in ``signoff/pending``. A 75 kOhm DC path, which
+  keeps x1 near 0.27 V, gave 1.42 dB at fast_hot in a scratch run, but it
+  changes the circuit of the locked hd3 row, so it was not taken.
 
 Comparator decisions
 --------------------
@@ -647,7 +873,7 @@ Input Gm range
   -3 dBFS where the transistor loop runs cleanly. The polynomial is now of
   order 7, fitted to a DC sweep of the held transconductor over +-140 mV in
   4 mV steps. The largest residual is 0.0014 ppm of the edge current at the
-  highest R x C, and the model's HD3 at -6 dBFS and 1 kHz lies within 1.10 dB
+  highest R x C, and the model's HD3 at 50 mV and 1 kHz lies within 1.06 dB
   of the transconductor's current at tt. Under the sign-off each sweep point
   takes about 1.5 s, so 2 mV steps took the block runs from 85 s to 225 s, and
   4 mV steps keep them at 100 s to 150 s.

@@ -11,7 +11,7 @@ loop that mends V3 was given to a reviewer with no part in it before it was
 built (N1 to N6). That reviewer worked from the specification, the
 architecture and the proposed values, with scratch runs of the kit's models
 and of the fit script's loop.
-The signed-off design was then reviewed by a clean-clone run, by reading every netlist with short noise, AC and comparator decks, and by long transistor loops with a tone (X1 to X6), and the plan for the decimator and the chopped mode by one reviewer with no part in it (Y1 here, the rest with those parts).
+The signed-off design was then reviewed by a clean-clone run, by reading every netlist with short noise, AC and comparator decks, and by long transistor loops with a tone (X1 to X6), and the plan for the decimator and the chopped mode by one reviewer with no part in it (Y1 here, the rest with those parts). The landing that judged the DAC in its signal states was reviewed by a clean-clone run, by reading the changed netlists and by a deck with a supply source for each block (Z1 to Z5), and the plan for the DAC cascodes by one reviewer with no part in it, with scratch runs on ideal lines (D1 to D5).
 Each row gives the failing case, its severity, the fix taken into the
 architecture, and the test or run that covers it now. Where the covering run is not built yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -200,3 +200,53 @@ row says so and the item stands in ``signoff/pending``.
      - serious
      - The noise and PSRR benches judge 1111 with +100 mV, which bounds every DC input within full scale.
      - as X1 and X2
+   * - Z1
+     - The PSRR row missed at slow_cold, 58.5 dB at 1111 with +100 mV, nominal 58.8 dB. The array's own supply gave 60.8 dB and the switch gates 65.1 dB, both through the self-cascoded units' output resistance.
+     - serious
+     - True cascodes on every DAC unit, the feed and both reference diodes, on lines of their own. In the bias, cascodes on the Iref sink legs, on the ib_gm outputs and on the core's pmos unit, and the regulation amplifier's compensation capacitor returned into a cascode's source. ``psrr_paths`` prints each block's share.
+     - rows ``psrr``, ``psrr_signal_nominal``, ``psrr_array_share`` and ``psrr_gates_share``
+   * - Z2
+     - The README's table mixed figures of several runs, and gave the stretch row as met at 80.49 dB where the run read 79.29 dB.
+     - serious
+     - The README, the datasheet and this table take their figures from one clean-clone run, named by its commit.
+     - the records of this landing
+   * - Z3
+     - The reference's noise, now a factor on every tap in the model, took the SNDR at slow_cold under the stretch row. At 1111 the array's sink diode gave 18% of the output noise power at tt.
+     - moderate
+     - Feed and sink diode of two units each and 200 kOhm under every sink and sink-diode unit. The array's share fell to 8%, and the noise at 1111 to 2.84 uV at tt.
+     - rows ``noise``, ``noise_highest_rc``, ``noise_signal_ratio`` (pending) and ``sndr_stretch``
+   * - Z4
+     - The model's HD3 stood 2.07 dB from the transistors' at fast_hot.
+     - moderate
+     - None in the fit. Every fit order and basis and a spline give the model's HD3 within 0.001 dB, and the model matches a held transconductor. The gap comes from the hd3 circuit's virtual-ground swing at 0.53 V of x1, which the loop never reaches. The model takes its HD3 at the transient's 50 mV (2.03 dB).
+     - row ``model_hd3_agreement`` (pending)
+   * - Z5
+     - The transistor spectra ran on the tree before the reference's mend and with the 0.25 ns breakpoint grid.
+     - moderate
+     - ``make spectrum`` ran again on the final circuits.
+     - ``make spectrum``, recorded in the design notes
+   * - D1
+     - Cascodes in the array alone leave its share near 68 dB, because the iref node follows VDD and the bias's self-cascoded sink legs turn that into 19 nA/V of Iref.
+     - serious
+     - True cascodes on the sink legs on a VSS-referred line. Iref moves by 6 nA/V, and by about 1 nA/V with the amplifier's mend.
+     - row ``psrr_array_share``
+   * - D2
+     - With the upper device a cascode, the lower device alone sets the tap's flicker, and the noise at the highest R x C would pass 3.5 uV.
+     - serious
+     - Two long devices in series under each cascode (pmos w = 13, l = 16, nmos w = 10, l = 20), with the lines generated in the array.
+     - rows ``noise`` and ``noise_highest_rc``
+   * - D3
+     - Each added feed unit at a unit's current costs 1.63 uW against little margin in the power row.
+     - serious
+     - Series-parallel stacks at one unit's current moved the sinks by up to 2%, so the feed and sink diode are two whole units (about 1.6 uW), the lines run at a third of a unit, and the sinks are degenerated.
+     - row ``power``
+   * - D4
+     - The compensation chain no longer matched a unit whose lower device is saturated (-19% at slow_cold).
+     - moderate
+     - 24 lower devices under one cascode on the pmos line into a diode of 30 units, every compensation cascode on the lines.
+     - row ``comp_ratio`` of ``signoff/dac_array.toml``
+   * - D5
+     - A kit low-pass on a gate line adds more thermal noise than the flicker it removes below about a gigaohm.
+     - moderate
+     - No gate-line low-pass.
+     - none needed
