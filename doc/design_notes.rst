@@ -802,6 +802,26 @@ Cascode line of the core
   1111 is 84.8, 83.4 and 87.6 dB (``psrr`` and ``psrr_paths``, extracted
   array of c7d61fb). The start-up takes 18.8, 26.8 and 6.4 us.
 
+Bias loop bench
+  Cause: the bench takes the loop gain from vcm over VREF as H/(1 - H),
+  which holds only while VREF enters the loop at the pair's gate alone. With
+  the pair's cascodes, the core's cascode and the vcpb sink on VREF, and the
+  compensation capacitor on a cascode's source, VREF reached the loop by a
+  second path, and the bench read 82.9, 91.4 and 75.9 deg where the loop
+  broken at the feedback gate in a scratch copy reads 59.5, 68.4 and 53.7 deg
+  (gain margin 7.4 dB to 8.0 dB).
+  Fix: those gates take VREF through 1 MOhm and 5 pF. The bench reads 56.4,
+  65.2 and 50.8 deg, within 3 deg under the broken loop, and the start-up
+  and the PSRR shares do not move.
+
+Reference sink of the array's bench
+  Cause: with an ideal Iref, 9 of 30 mismatch samples of the extracted array
+  settled at slow_cold with iref at -846 kV or -21 V, where a full scale of
+  0.0074 or 0.53 is read.
+  Fix: a sink with about 50 mV of compliance. 30 samples at slow_cold read
+  full scale 0.568 to 0.574 and the compensation unit over the main unit
+  0.00263 to 0.00284.
+
 Copy of the pass devices as stacks
   The copy (5.6% of the output noise power at tt in the 1111 state) was
   drawn as two stacks of two pass units in series, the pass's w/l at four
@@ -837,9 +857,13 @@ Model HD3 against the hd3 circuit
   put 0.04 dB on the model's side), which gives 2.03 dB at fast_hot, 1.06 dB
   at tt and 0.45 dB at slow_cold (``model_extreme`` block runs at each
   corner), and prints the held transient's HD3 and a spline HD3 of the sweep
-  beside it. The row stays in ``signoff/pending``. A 75 kOhm DC path, which
-  keeps x1 near 0.27 V, gave 1.42 dB at fast_hot in a scratch run, but it
-  changes the circuit of the locked hd3 row, so it was not taken.
+  beside it. A 75 kOhm DC path, which keeps x1 near 0.27 V, gave 1.42 dB at
+  fast_hot in a scratch run, but it changes the circuit of the locked hd3
+  row, so it was not taken. With the bias's mends of this section in, the
+  clean-clone run of 7ee3760 read 1.76 dB at fast_hot and 0.41 dB at best,
+  and the row is met. The fit did not change, so the gain comes from the
+  transconductor's operating point (the core current fell by 2%), and the
+  margin is small.
 
 Comparator decisions
 --------------------

@@ -11,7 +11,7 @@ loop that mends V3 was given to a reviewer with no part in it before it was
 built (N1 to N6). That reviewer worked from the specification, the
 architecture and the proposed values, with scratch runs of the kit's models
 and of the fit script's loop.
-The signed-off design was then reviewed by a clean-clone run, by reading every netlist with short noise, AC and comparator decks, and by long transistor loops with a tone (X1 to X6), and the plan for the decimator and the chopped mode by one reviewer with no part in it (Y1 here, the rest with those parts). The landing that judged the DAC in its signal states was reviewed by a clean-clone run, by reading the changed netlists and by a deck with a supply source for each block (Z1 to Z5), and the plan for the DAC cascodes by one reviewer with no part in it, with scratch runs on ideal lines (D1 to D5).
+The signed-off design was then reviewed by a clean-clone run, by reading every netlist with short noise, AC and comparator decks, and by long transistor loops with a tone (X1 to X6), and the plan for the decimator and the chopped mode by one reviewer with no part in it (Y1 here, the rest with those parts). The landing that judged the DAC in its signal states was reviewed by a clean-clone run, by reading the changed netlists and by a deck with a supply source for each block (Z1 to Z5), and the plan for the DAC cascodes by one reviewer with no part in it, with scratch runs on ideal lines (D1 to D5). The built change was then given to one reviewer with no part in it, who read the netlists and ran scratch decks and short benches (E1 to E3).
 Each row gives the failing case, its severity, the fix taken into the
 architecture, and the test or run that covers it now. Where the covering run is not built yet, the
 row says so and the item stands in ``signoff/pending``.
@@ -218,8 +218,8 @@ row says so and the item stands in ``signoff/pending``.
    * - Z4
      - The model's HD3 stood 2.07 dB from the transistors' at fast_hot.
      - moderate
-     - None in the fit. Every fit order and basis and a spline give the model's HD3 within 0.001 dB, and the model matches a held transconductor. The gap comes from the hd3 circuit's virtual-ground swing at 0.53 V of x1, which the loop never reaches. The model takes its HD3 at the transient's 50 mV (2.03 dB).
-     - row ``model_hd3_agreement`` (pending)
+     - None in the fit. Every fit order and basis and a spline give the model's HD3 within 0.001 dB, and the model matches a held transconductor. The gap comes from the hd3 circuit's virtual-ground swing at 0.53 V of x1, which the loop never reaches. The model takes its HD3 at the transient's 50 mV, and with the mended bias the gap is 1.76 dB.
+     - row ``model_hd3_agreement``
    * - Z5
      - The transistor spectra ran on the tree before the reference's mend and with the 0.25 ns breakpoint grid.
      - moderate
@@ -250,3 +250,18 @@ row says so and the item stands in ``signoff/pending``.
      - moderate
      - No gate-line low-pass.
      - none needed
+   * - E1
+     - The bias-loop bench read 75.9 deg at fast_hot, where the loop broken at the feedback gate reads 53.7 deg, because VREF also reached the loop through the new cascode gates. The gain margin is 7.4 dB to 8.0 dB, and no row reads it.
+     - moderate
+     - The cascode gates take VREF through a low-pass, and the bench reads within 3 deg under the broken loop. No gain-margin row yet.
+     - row ``bias_loop``; the gain margin is listed in ``signoff/pending``
+   * - E2
+     - The array's bench settled with iref at -846 kV in 9 of 30 mismatch samples at slow_cold, with its ideal Iref.
+     - moderate
+     - A reference sink with 50 mV of compliance in the bench.
+     - rows of ``signoff/dac_array.toml``
+   * - E3
+     - The compensation unit of the sources spreads by 1.8% to 2.4% sigma over mismatch, from the four-unit copy into its pmos diode, and 3 to 8 of 30 samples a corner fall outside the row's 5%.
+     - minor
+     - None yet. The row is judged without mismatch, and the design notes give about 5 dB of SQNR for a 16% error.
+     - listed in ``signoff/pending``
