@@ -56,6 +56,10 @@ alter Vholdn dc = $&vg_cm
 * reaches past full scale, so that the model never holds an input at its edge; each
 * point costs about 1.5 s, and 4 mV steps fit the polynomial as well as 2 mV steps.
 option reltol=1e-7 abstol=1e-16 vntol=1e-10
+
+* a first sweep walks out from the operating point, so that the sweep below starts from a
+* solved point at its far edge; started cold at -140 mV it failed to converge at slow_cold
+dc Vdiff_held 0 -@GM_RANGE@ -0.004
 dc Vdiff_held -@GM_RANGE@ @GM_RANGE@ 0.004
 let i_diff = i(Vholdp) - i(Vholdn)
 wrdata @DIR@/gm_input_dc.txt i_diff
