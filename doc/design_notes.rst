@@ -865,6 +865,16 @@ Model HD3 against the hd3 circuit
   transconductor's operating point (the core current fell by 2%), and the
   margin is small.
 
+Gm sweep at slow_cold
+  Cause: with the bias's low-pass on the cascode gates, the held
+  transconductor's sweep started cold at -140 mV under reltol = 1e-7 failed
+  to converge at slow_cold in the clean-clone run of 8313541 (gmin and
+  source stepping and the transient operating point all failed), and the
+  model bench gave no figure there.
+  Fix: a first sweep walks from the operating point out to -140 mV, so that
+  the sweep starts from a solved point. The same deck then converges, and
+  its current at zero input matches the earlier run's to 1e-14 A.
+
 Comparator decisions
 --------------------
 
