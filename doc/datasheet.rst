@@ -124,9 +124,10 @@ Electrical characteristics
 
 Every figure is the worst over the three corners, the project's rows at the
 lowest and highest R x C, and the mismatch samples that the row names. The
-figures come from ``signoff run signoff/sabrereadout.toml`` and
-``signoff run signoff/dac_array.toml`` in the clean-clone CI run of this
-release (spec/table.md of each run, 2026-12-24). The model rows use the model's own
+figures come from ``signoff run signoff/sabrereadout.toml`` in the
+clean-clone CI run of 7ee3760 (spec/table.md, 2026-12-24). The changes after
+it, and the figures that they move, are given in the README and in the
+design notes. The model rows use the model's own
 block runs at the same corner, with the extracted DAC array. The crossing
 runs of the design notes add the cases that no row reaches.
 
@@ -138,99 +139,198 @@ runs of the design notes add the cases that no row reaches.
      - Limit
      - Worst case
      - Source
-   * - SNDR, 257.8 Hz tone at -6 dBFS, 10 Hz to 1 kHz, 1 ns rms clock jitter
+   * - SNDR, -6 dBFS at 257.8 Hz, 10 Hz to 1 kHz, 1 ns rms jitter
      - at least 75 dB
-     - 80.49 dB at slow_cold; 80.56 dB at the highest R x C
-     - model from block runs at each corner
-   * - SNDR, same conditions, stretch goal
-     - at least 80 dB
-     - 80.49 dB at slow_cold
+     - 79.863 dB at slow_cold
      - model
-   * - Input-referred noise, 10 Hz to 1 kHz, worse of the DAC at 1010 with 0 V and at 1111 with +100 mV
-     - at most 3.5 uV rms
-     - 3.30 uV at fast_hot; 3.49 uV at the highest R x C (``signoff sim``)
-     - schematic + extracted array, .noise (an estimate)
-   * - HD3 of the input Gm driving ota1, -6 dBFS at 1 kHz
-     - at most -80 dBc
-     - -85.1 dBc at slow_cold
-     - schematic + extracted array
-   * - Differential PSRR of the first integrator at 1 kHz, 20 mismatch samples a corner
-     - at least 60 dB
-     - 58.5 dB at slow_cold, sample 12, DAC at 1111 (not met, pending)
-     - schematic + extracted array
-   * - Input offset sigma, untrimmed, 30 mismatch samples
-     - at most 2.5 mV
-     - 1.32 mV at tt
-     - schematic + extracted array
-   * - Bitstream mean, +50 mV DC, 256 cycles after 64
-     - 0.47 to 0.53
-     - 0.492 at tt; 0.508 at the lowest R x C
-     - schematic + extracted array
-   * - Bitstream mean, -50 mV DC, same window
-     - -0.53 to -0.47
-     - -0.500 at tt
-     - schematic + extracted array
-   * - Total power at tt
-     - at most 250 uW
-     - 244.8 uW
-     - schematic + extracted array
-   * - Model against transistors, bitstream mean at -50, +10 and +50 mV
+   * - SNDR at the highest R x C (project row)
+     - at least 75 dB
+     - 80.417 dB at slow_cold temp=85
+     - model
+   * - SNDR, stretch goal
+     - at least 80 dB
+     - 79.863 dB at slow_cold (missed, stretch row, gates nothing)
+     - model
+   * - model against transistors, bitstream mean at -50, +10, +50 mV
      - at most 0.02
-     - 0.0157 at tt (+50 mV)
+     - 0.0078685 at tt
      - model against schematic + extracted array
-   * - Model's HD3 against the Gm's output current in the hd3 circuit's transient
+   * - model's HD3 against the Gm's current in the hd3 circuit (project row)
      - at most 2 dB
-     - 1.45 dB at fast_hot
+     - 1.7614 dB at fast_hot
      - model against schematic + extracted array
-   * - Phase margin, first integrator
+   * - bitstream mean at +50 mV
+     - at least 0.47, at most 0.53
+     - 0.49215 at tt
+     - schematic + extracted array
+   * - bitstream mean at +50 mV, lowest R x C
+     - at least 0.47, at most 0.53
+     - 0.49997 at fast_hot temp=-40 vdd=1.62
+     - schematic + extracted array
+   * - bitstream mean at +50 mV, highest R x C
+     - at least 0.47, at most 0.53
+     - 0.49998 at slow_cold temp=85
+     - schematic + extracted array
+   * - bitstream mean at -50 mV
+     - at least -0.53, at most -0.47
+     - -0.50004 at tt
+     - schematic + extracted array
+   * - input-referred noise, 10 Hz to 1 kHz (.noise estimate), worse of DAC at 1010 with 0 V and 1111 with +100 mV
+     - at most 3.5 uV
+     - 3.0294 uV at fast_hot
+     - schematic + extracted array
+   * - the same at the highest R x C (project row)
+     - at most 3.5 uV
+     - 3.1539 uV at slow_cold temp=85
+     - schematic + extracted array
+   * - noise at 1111 over noise at 1010, tt (project row)
+     - at most 1.15
+     - 1.2436 at tt (not met, pending)
+     - schematic + extracted array
+   * - HD3 of the input Gm at -6 dBFS, 1 kHz
+     - at most -80 dBc
+     - -84.854 dBc at slow_cold
+     - schematic + extracted array
+   * - PSRR at 1 kHz, 20 mismatch samples a corner, worse DAC state
+     - at least 60 dB
+     - 80.893 dB at slow_cold sample 2
+     - schematic + extracted array
+   * - nominal PSRR at 1111 (project row)
+     - at least 80 dB
+     - 82.436 dB at slow_cold
+     - schematic + extracted array
+   * - DAC array's share of the PSRR (project row)
+     - at least 80 dB
+     - 83.491 dB at slow_cold
+     - schematic + extracted array
+   * - switch gates' share of the PSRR (project row)
+     - at least 80 dB
+     - 95.573 dB at slow_cold
+     - schematic + extracted array
+   * - offset sigma, 30 mismatch samples
+     - at most 2.5 mV
+     - 1.2077 mV at tt, sigma of 30 samples
+     - schematic + extracted array
+   * - total power
+     - at most 250 uW
+     - 245.32 uW at tt
+     - schematic + extracted array
+   * - phase margin, first integrator
      - at least 60 deg
-     - 66.4 deg at fast_hot
+     - 66.346 deg at fast_hot
      - schematic + extracted array
-   * - Phase margin, common-mode loops (vgcm, ota1, gm2)
+   * - phase margin, common-mode loops (vgcm, ota1, gm2)
      - at least 45 deg
-     - 62.0 deg at fast_hot
-     - schematic
-   * - Phase margin, bias regulation loop
+     - 61.532 deg at fast_hot
+     - schematic + extracted array
+   * - phase margin, bias regulation loop
      - at least 45 deg
-     - 68.0 deg at fast_hot
-     - schematic
-   * - Start-up, Iref within 1% after a 10 us supply ramp
+     - 75.873 deg at fast_hot
+     - schematic + extracted array
+   * - start-up time after a 10 us ramp
      - at most 50 us
-     - 4.67 us at slow_cold
-     - schematic
-   * - Peak x1 a side at +-50 mV DC
-     - at most 0.35 V
-     - 0.303 V at the lowest R x C
+     - 33.682 us at slow_cold
      - schematic + extracted array
-   * - Peak x2 a side at +-50 mV DC
-     - at most 0.35 V
-     - 0.175 V at the lowest R x C
+   * - bitstream mean at +50 mV after 100 cycles at +200 mV (project row)
+     - at least 0.47, at most 0.53
+     - 0.49215 at tt
      - schematic + extracted array
-   * - gm2's Gm at +-0.35 V a side over its Gm at zero
+   * - gm2 Gm at +-0.35 V a side over Gm at zero (project row)
      - at least 0.97
-     - 0.973 at slow_cold
+     - 0.9737 at slow_cold
      - schematic
-   * - ota1's DC gain with x1 at +-0.35 V a side
+   * - ota1 gain with x1 at +-0.35 V a side, fast_hot at 1.62 V (project row)
      - at least 70 dB
-     - 71.9 dB at fast_hot with 1.62 V
+     - 71.897 dB at fast_hot vdd=1.62
      - schematic
-   * - DAC main full scale over Iref
-     - 0.5690 to 0.5747
-     - 0.5744 at fast_hot
+   * - DAC array main full scale over Iref (``signoff/dac_array.toml``)
+     - -
+     - - (-)
      - extracted array
-   * - Delay chain against its reference model, RTL and gate-level netlist
-     - at least 1000 cycles, no mismatch
-     - 2000 cycles, 0 mismatches, 0 unknown outputs after reset
+   * - DAC compensation unit over main unit (project row)
+     - -
+     - - (-)
+     - extracted array
+   * - peak x1 a side, +-50 mV, every corner and both R x C extremes (project rows)
+     - at most 0.35 V
+     - 0.27043 V at fast_hot temp=-40 vdd=1.62
+     - schematic + extracted array
+   * - peak x2 a side, +-50 mV, every corner and both R x C extremes (project rows)
+     - at most 0.35 V
+     - 0.15311 V at fast_hot temp=-40 vdd=1.62
+     - schematic + extracted array
+   * - wrong decisions, both loop benches, every corner and both R x C extremes (project rows)
+     - 0
+     - 0
+     - schematic + extracted array
+   * - delay chain against its reference model, mismatches
+     - at most 0
+     - 0
      - Icarus
-   * - Delay chain after routing, slow and fast Liberty corners with a 5% derate
-     - no negative slack, no violation
-     - setup 868.1 ns, hold 0.246 ns, 0 violations
-     - stock OpenROAD flow
+   * - delay chain after the stock OpenROAD flow, setup slack
+     - at least 0 ns
+     - 868.15 ns
+     - routed layout
+   * - delay chain after the stock OpenROAD flow, hold slack
+     - at least 0 ns
+     - 0.246 ns
+     - routed layout
 
-The model's HD3 lies within 1.45 dB of the transistors' at the corners and
-within 1.17 dB at the highest R x C, where its in-band noise is 2.62 uV. The SNDR record holds 120 noise bins in the
-band, and a pure tone through the same window reads at least 45.5 dB above the
-model's SNDR. Jitter of 1 ns rms is drawn on every DAC edge.
+The model's HD3 lies within 1.76 dB of the transistors' at the corners. The
+SNDR record holds 120 noise bins in the band, and a pure tone through the
+same window reads at least 45.5 dB above the model's SNDR. Jitter of 1 ns rms
+is drawn on every DAC edge.
+
+Supply rejection
+----------------
+
+The PSRR with the DAC at 1111 and +100 mV is split by feeding each block of
+the first integrator from a supply of its own (``psrr_paths``, nominal
+devices, schematic + extracted array, clean-clone run of 8313541). Each
+figure is the signal gain over that block's supply gain, with the phase of
+the supply gain against the signal gain, and the total is their complex sum.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply of
+     - tt
+     - slow_cold
+     - fast_hot
+   * - array
+     - 86.1 dB (-118 deg)
+     - 83.5 dB (-119 deg)
+     - 85.3 dB (-136 deg)
+   * - gates
+     - 121.6 dB (98 deg)
+     - 95.6 dB (-96 deg)
+     - 115.9 dB (91 deg)
+   * - bias
+     - 86.3 dB (2 deg)
+     - 91.0 dB (3 deg)
+     - 86.6 dB (2 deg)
+   * - gm
+     - 97.2 dB (1 deg)
+     - 93.2 dB (2 deg)
+     - 97.6 dB (1 deg)
+   * - switches
+     - 122.1 dB (-96 deg)
+     - 122.8 dB (-91 deg)
+     - 123.3 dB (-97 deg)
+   * - ota
+     - 136.8 dB (74 deg)
+     - 133.4 dB (55 deg)
+     - 138.3 dB (84 deg)
+   * - next
+     - 131.8 dB (89 deg)
+     - 123.9 dB (120 deg)
+     - 133.1 dB (88 deg)
+   * - total
+     - 84.9 dB
+     - 82.5 dB
+     - 87.8 dB
+
+The worst of 20 mismatch samples a corner is 80.9 dB at slow_cold.
 
 
 Typical curves
@@ -288,14 +388,10 @@ for +50 mV. The bitstream mean rows are judged without mismatch.
 Open items
 ----------
 
-The locked PSRR row reads 58.5 dB at slow_cold in the worse DAC state, with
-the switch gates on VDD as the delay chain drives them (58.8 dB nominal), and
-the model's HD3 lies 2.07 dB from the transistors' at fast_hot since its Gm is
-fitted over +-140 mV, both from the clean-clone run and both pending.
-Two rows of the project's own stand in ``signoff/pending``. With the DAC at
-1111 and +100 mV the noise is 1.35 times that at 1010 and 0 V at tt, against
-1.15, and the nominal PSRR is 58.8 dB at slow_cold and 67.6 dB at most at the
-other corners, against 80 dB (``signoff sim`` of the noise and psrr benches,
-schematic + extracted array). The locked noise and PSRR rows are met in the
-worse of the two states. The loop overloads at 0 dBFS, and at the highest
-R x C its SNDR falls to 73.4 dB at -4 dBFS (model, design notes).
+One row of the project's own stands in ``signoff/pending``. With the DAC at
+1111 and +100 mV the noise is 1.24 times that at 1010 and 0 V at tt, against
+1.15, although both states meet the noise row. The bias regulation loop has
+7.4 dB to 8.0 dB of gain margin and the sources' compensation unit spreads by
+about 2% sigma over mismatch, which no row reads (design review, E1 and E3).
+The loop overloads at 0 dBFS, and at the highest R x C its SNDR falls to
+73.4 dB at -4 dBFS (model, design notes).

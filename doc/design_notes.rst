@@ -358,8 +358,20 @@ Run times
        - 1448 s (1305 s, 128 s)
        - 25.6 min
        - not recorded
+     * - cascoded DAC array of 204 extracted devices, psrr_paths (7ee3760), beside the four spectrum runs
+       - 56 s
+       - 3140 s (2961 s, 178 s)
+       - 53.3 min, the modulator's check alone; its failed row stopped the DAC array's
+       - not recorded
+     * - the same with the bias's gate low-pass (8313541), beside three spectrum runs and a review's runs
+       - 48 s
+       - 2500 s (2344 s, 154 s)
+       - 42.5 min, the modulator's check alone
+       - not recorded
 
-  The loop transients dominate. At reltol = 1e-4 a loop run of 324 cycles
+  The last two runs shared the machine with the long spectrum transients, so
+  they are longer than a run alone would be; a run alone was not made on the
+  final tree in this session. The loop transients dominate. At reltol = 1e-4 a loop run of 324 cycles
   took about 300 s of analysis when few runs shared the machine, and 1000 s
   to 1150 s while the model benches' loops and block runs oversubscribed the
   8 cores. With the breakpoints at each decision (see the note on decisions

@@ -31,6 +31,12 @@ of the NRZ design (`design/fir_fit.py`). The DAC unit array is the drawn
 block: one unit a main tap against seven in the reference diode, compensation
 taps of 4, 8, 5 and 2 units, common-centroid with dummies and guard rings
 (`layout/dac_array.tcl`), and every loop bench runs its extracted netlist.
+Each unit is two long devices in series under a true cascode whose gate sits on
+a line of its own (referred to VDD for the sources, to VSS for the sinks), and
+the sinks stand on 200 kOhm of res_high_po, so neither the supply nor the
+switch node moves a tap, and the shared reference adds little noise. The
+bias's own supply paths are cascoded too, and `benches/psrr_paths.sp` splits
+the supply rejection by block.
 
 ![DAC array layout](doc/dac_array_layout.png)
 
@@ -38,66 +44,84 @@ The layout picture is made from the built GDS by `make layout-png` (`layout/png.
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` on this
-tree's circuits and benches (2026-12-24), with the extracted DAC array in every bench that holds
-it; each stage's time is recorded in the design notes (run times). Every other block is simulated at transistor
-level from its schematic with estimated wire loads, so the source column says
-"schematic + extracted array". The model rows come from the model with its
-own block runs at each corner. Each figure is the worst over the corners, the
-project's rows at the extremes of R x C and the mismatch samples that the row
-names. The crossing runs of the design notes add the cases that no row
-reaches. `doc/datasheet.rst` gives the full table with its curves.
+The figures below come from one clean-clone run of `bash .ci/run` on commit
+7ee3760 (2026-12-24), which ended `SIGNOFF FAIL` only because the model's HD3
+row had become met under its pending entry, with the extracted DAC array in every bench that holds
+it. Every other block is simulated at transistor level from its schematic with
+estimated wire loads, so the source column says "schematic + extracted array".
+The model rows come from the model with its own block runs at each corner.
+Each figure is the worst over the corners, the project's rows at the extremes
+of R x C and the mismatch samples that the row names. That run ran beside the
+four long transistor spectra of `make spectrum`, so its stage times (in the
+design notes) are longer than a run alone. `doc/datasheet.rst` gives the full
+table with its curves.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| SNDR, -6 dBFS at 257.8 Hz, 10 Hz to 1 kHz, 1 ns rms jitter | at least 75 dB | 80.49 dB | slow_cold | model | met |
-| SNDR at the highest R x C (project row) | at least 75 dB | 80.56 dB | slow_cold at 85 C | model | met |
-| SNDR, stretch goal | at least 80 dB | 80.49 dB | slow_cold | model | met |
-| model against transistors, bitstream mean at -50, +10, +50 mV | at most 0.02 | 0.0157 | tt, +50 mV | model against schematic + extracted array | met |
-| model's HD3 against the Gm's current in the hd3 circuit (project row) | at most 2 dB | 2.07 dB | fast_hot | model against schematic + extracted array | not met, pending |
-| bitstream mean at +50 mV | 0.47 to 0.53 | 0.492 | tt | schematic + extracted array | met |
-| bitstream mean at +50 mV, lowest and highest R x C | 0.47 to 0.53 | 0.508 | lowest R x C | schematic + extracted array | met |
-| bitstream mean at -50 mV | -0.53 to -0.47 | -0.500 | tt | schematic + extracted array | met |
-| input-referred noise, 10 Hz to 1 kHz (.noise estimate), worse of DAC at 1010 with 0 V and 1111 with +100 mV | at most 3.5 uV | 3.49 uV | highest R x C, 1111 | schematic + extracted array | met |
-| noise at 1111 over noise at 1010, tt (project row) | at most 1.15 | 1.35 | tt | schematic + extracted array | not met, pending |
-| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -85.1 dBc | slow_cold | schematic + extracted array | met |
-| PSRR at 1 kHz, 20 mismatch samples a corner, worse DAC state | at least 60 dB | 58.5 dB | slow_cold, sample 12, 1111 | schematic + extracted array | not met, pending |
-| nominal PSRR at 1111 (project row) | at least 80 dB | 58.8 dB | slow_cold | schematic + extracted array | not met, pending |
-| wrong decisions, both loop benches, every corner and both R x C extremes (project rows) | 0 | 0 | | schematic + extracted array | met |
-| bitstream mean at +50 mV after 100 cycles at +200 mV (project row) | 0.47 to 0.53 | 0.5078 | fast_hot | schematic + extracted array | met |
-| offset sigma, 30 mismatch samples | at most 2.5 mV | 1.32 mV | tt | schematic + extracted array | met |
-| total power | at most 250 uW | 244.8 uW | tt | schematic + extracted array | met |
-| phase margin, first integrator | at least 60 deg | 66.4 deg | fast_hot | schematic + extracted array | met |
-| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 62.0 deg | fast_hot | schematic | met |
-| phase margin, bias regulation loop | at least 45 deg | 68.0 deg | fast_hot | schematic | met |
-| start-up time after a 10 us ramp | at most 50 us | 4.67 us | slow_cold | schematic | met |
-| peak x1 a side, +-50 mV (project rows) | at most 0.35 V | 0.303 V | lowest R x C, +50 mV | schematic + extracted array | met |
-| peak x2 a side, +-50 mV (project rows) | at most 0.35 V | 0.175 V | lowest R x C, +50 mV | schematic + extracted array | met |
-| gm2 Gm at +-0.35 V a side over Gm at zero (project rows) | at least 0.97 | 0.973 | slow_cold | schematic | met |
-| ota1 gain with x1 at +-0.35 V a side (project rows) | at least 70 dB | 71.9 dB | fast_hot with 1.62 V | schematic | met |
-| DAC array main full scale over Iref (`signoff/dac_array.toml`) | 0.5690 to 0.5747 | 0.5744 | fast_hot | extracted array | met, DRC and LVS clean |
-| delay chain against its reference model (RTL and gate-level) | at least 1000 cycles, no mismatch, no unknown after reset | 2000 cycles, 0, 0 | | Icarus | met |
-| delay chain after the stock OpenROAD flow, slow and fast corners, 5% derate | no negative slack, no violation | setup 868.1 ns, hold 0.246 ns, 0 violations | hold at the fast corner | routed layout | met |
+| SNDR, -6 dBFS at 257.8 Hz, 10 Hz to 1 kHz, 1 ns rms jitter | at least 75 dB | 79.863 dB | slow_cold | model | met |
+| SNDR at the highest R x C (project row) | at least 75 dB | 80.417 dB | slow_cold temp=85 | model | met |
+| SNDR, stretch goal | at least 80 dB | 79.863 dB | slow_cold | model | missed, stretch row, gates nothing |
+| model against transistors, bitstream mean at -50, +10, +50 mV | at most 0.02 | 0.0078685 | tt | model against schematic + extracted array | met |
+| model's HD3 against the Gm's current in the hd3 circuit (project row) | at most 2 dB | 1.7614 dB | fast_hot | model against schematic + extracted array | met |
+| bitstream mean at +50 mV | at least 0.47, at most 0.53 | 0.49215 | tt | schematic + extracted array | met |
+| bitstream mean at +50 mV, lowest R x C | at least 0.47, at most 0.53 | 0.49997 | fast_hot temp=-40 vdd=1.62 | schematic + extracted array | met |
+| bitstream mean at +50 mV, highest R x C | at least 0.47, at most 0.53 | 0.49998 | slow_cold temp=85 | schematic + extracted array | met |
+| bitstream mean at -50 mV | at least -0.53, at most -0.47 | -0.50004 | tt | schematic + extracted array | met |
+| input-referred noise, 10 Hz to 1 kHz (.noise estimate), worse of DAC at 1010 with 0 V and 1111 with +100 mV | at most 3.5 uV | 3.0294 uV | fast_hot | schematic + extracted array | met |
+| the same at the highest R x C (project row) | at most 3.5 uV | 3.1539 uV | slow_cold temp=85 | schematic + extracted array | met |
+| noise at 1111 over noise at 1010, tt (project row) | at most 1.15 | 1.2436 | tt | schematic + extracted array | not met, pending |
+| HD3 of the input Gm at -6 dBFS, 1 kHz | at most -80 dBc | -84.854 dBc | slow_cold | schematic + extracted array | met |
+| PSRR at 1 kHz, 20 mismatch samples a corner, worse DAC state | at least 60 dB | 80.893 dB | slow_cold sample 2 | schematic + extracted array | met |
+| nominal PSRR at 1111 (project row) | at least 80 dB | 82.436 dB | slow_cold | schematic + extracted array | met |
+| DAC array's share of the PSRR (project row) | at least 80 dB | 83.491 dB | slow_cold | schematic + extracted array | met |
+| switch gates' share of the PSRR (project row) | at least 80 dB | 95.573 dB | slow_cold | schematic + extracted array | met |
+| offset sigma, 30 mismatch samples | at most 2.5 mV | 1.2077 mV | tt, sigma of 30 samples | schematic + extracted array | met |
+| total power | at most 250 uW | 245.32 uW | tt | schematic + extracted array | met |
+| phase margin, first integrator | at least 60 deg | 66.346 deg | fast_hot | schematic + extracted array | met |
+| phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 61.532 deg | fast_hot | schematic + extracted array | met |
+| phase margin, bias regulation loop | at least 45 deg | 75.873 deg | fast_hot | schematic + extracted array | met, overstated by this bench (see below) |
+| start-up time after a 10 us ramp | at most 50 us | 33.682 us | slow_cold | schematic + extracted array | met |
+| bitstream mean at +50 mV after 100 cycles at +200 mV (project row) | at least 0.47, at most 0.53 | 0.49215 | tt | schematic + extracted array | met |
+| gm2 Gm at +-0.35 V a side over Gm at zero (project row) | at least 0.97 | 0.9737 | slow_cold | schematic | met |
+| ota1 gain with x1 at +-0.35 V a side, fast_hot at 1.62 V (project row) | at least 70 dB | 71.897 dB | fast_hot vdd=1.62 | schematic | met |
+| DAC array main full scale over Iref (`signoff/dac_array.toml`) | 0.5690 to 0.5747 | 0.5714 | slow_cold | extracted array (signoff sim of 9fffbdc) | met, DRC and LVS clean |
+| DAC compensation unit over main unit (project row) | 0.002593 to 0.002866 | 0.0028217 | fast_hot | extracted array (signoff sim of 9fffbdc) | met |
+| peak x1 a side, +-50 mV, every corner and both R x C extremes (project rows) | at most 0.35 V | 0.27043 V | fast_hot temp=-40 vdd=1.62 | schematic + extracted array | met |
+| peak x2 a side, +-50 mV, every corner and both R x C extremes (project rows) | at most 0.35 V | 0.15311 V | fast_hot temp=-40 vdd=1.62 | schematic + extracted array | met |
+| wrong decisions, both loop benches, every corner and both R x C extremes (project rows) | 0 | 0 |  | schematic + extracted array | met |
+| delay chain against its reference model, mismatches | at most 0 | 0 |  | Icarus | met |
+| delay chain after the stock OpenROAD flow, setup slack | at least 0 ns | 868.15 ns |  | routed layout | met |
+| delay chain after the stock OpenROAD flow, hold slack | at least 0 ns | 0.246 ns |  | routed layout | met |
 
 Four planted faults are each caught: the start-up device left out of the
 bias (row `startup`), both tail sinks of the input Gm at a tenth of their
-width (row `sndr_highest_rc`, the model's SNDR falls to 65.6 dB), the delay
-chain's reset pattern typed in the wrong order (row `logic_failures`) and a
-reference unit of the drawn DAC array strapped to main tap 0 (LVS of
-`signoff/dac_array.toml`).
+width (row `sndr_highest_rc`), the delay chain's reset pattern typed in the
+wrong order (row `logic_failures`) and a reference unit of the drawn DAC array
+strapped to main tap 0 (LVS of `signoff/dac_array.toml`).
 
-The fit script's behavioural loop (`make fit`), with R and C scaled apart,
-gives an SQNR of 84.8 dB at the highest R x C and peak swings of 0.34 V (x1)
-and 0.19 V (x2) a side at the lowest R x C for a -6 dBFS tone.
+Two changes came after that run. The bias's cascode gates take VREF through
+a 1 MOhm, 5 pF low-pass, because VREF reached the regulation loop through
+them and the bias-loop bench read 75.9 deg where the loop broken at its
+feedback gate reads 53.7 deg; the clean-clone run of 8313541 reads 56.4,
+65.2 and 50.8 deg at tt, slow_cold and fast_hot, and start-up 33.6 us at
+slow_cold. In that run the model bench's Gm sweep did not converge at
+slow_cold, so the model rows there gave no figure; 69a9d5b walks the sweep out
+from the operating point first. The DAC array's rows come from `signoff sim`
+of 9fffbdc, whose array is the final one. A clean-clone run of the final
+tree was still running when these records were written.
 
-The rows on the DAC reference's signal state (the noise ratio and the nominal
-PSRR at 1111), the locked PSRR row in that state at slow_cold (58.5 dB with
-the switch gates on VDD) and the model's HD3 agreement at fast_hot (2.07 dB,
-since the wider Gm fit) are not met and stand in `signoff/pending` with their
-figures, so a clean run ends `SIGNOFF OPEN`. The PSRR, agreement and
-nominal-PSRR figures are from the clean-clone run of 2026-12-24 at 1fceb45's circuits. The figures of these rows come from
-`signoff sim` runs of each bench on the final circuits; the design notes give
-the runs and the transistor spectra of `make spectrum` beside the model's.
+The one row that is not met is the project's ratio of the noise at 1111 to
+that at 1010, 1.24 at tt against 1.15, after three recorded attempts on the
+array and one on the bias; it stands in `signoff/pending` with its figure, so
+a clean run ends `SIGNOFF OPEN`. The pending list also holds two finds of the
+review of this change, the bias loop's gain margin and the compensation
+unit's spread over mismatch, which no row reads. The stretch row is printed
+and gates nothing.
+
+`make spectrum` ran the transistor loop with a tone at four cases on the
+circuits of 7ee3760; the design notes give its figures beside the model's. The
+one later circuit change (a 1 MOhm, 5 pF low-pass on the bias's cascode gates)
+carries no signal in those runs.
 
 ## Set-up and use
 
