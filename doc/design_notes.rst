@@ -968,7 +968,10 @@ Transistor spectra
   cycles) to 85 min (8192 cycles) side by side. They ran on the tree before
   the reference's mend and with breakpoints every 0.25 ns (the grid that let
   decisions at 1 mV to 1.7 mV flip at tt, see above), and were not repeated
-  on the final tree. The model's parameters come from the sweeps'
+  on the final tree. A run of ``make spectrum`` on the cascoded array
+  (7ee3760) was started beside two clean-clone runs. Its 4096-cycle run at
+  -3 dBFS finished and its three 8192-cycle runs had not at the end of the
+  session, so the table below is still the earlier tree's. The model's parameters come from the sweeps'
   ``model_extreme`` runs on the mended reference.
 
   .. list-table::

@@ -118,10 +118,11 @@ review of this change, the bias loop's gain margin and the compensation
 unit's spread over mismatch, which no row reads. The stretch row is printed
 and gates nothing.
 
-`make spectrum` ran the transistor loop with a tone at four cases on the
-circuits of 7ee3760; the design notes give its figures beside the model's. The
-one later circuit change (a 1 MOhm, 5 pF low-pass on the bias's cascode gates)
-carries no signal in those runs.
+`make spectrum` was started on the circuits of 7ee3760. Sharing the machine
+with two clean-clone runs, its 4096-cycle run at -3 dBFS finished, and its
+three 8192-cycle runs had not finished when these records were written, so
+the transistor spectra in the design notes and `doc/spectrum.csv` are still
+those of the earlier tree, and the records say so.
 
 ## Set-up and use
 
