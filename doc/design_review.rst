@@ -223,8 +223,8 @@ row says so and the item stands in ``signoff/pending``.
    * - Z5
      - The transistor spectra ran on the tree before the reference's mend and with the 0.25 ns breakpoint grid.
      - moderate
-     - ``make spectrum`` ran again on the final circuits.
-     - ``make spectrum``, recorded in the design notes
+     - ``make spectrum`` was started on the cascoded array. Its three 8192-cycle runs did not finish in the session, so the recorded spectra are still the earlier tree's.
+     - ``make spectrum`` (listed in ``signoff/pending``)
    * - D1
      - Cascodes in the array alone leave its share near 68 dB, because the iref node follows VDD and the bias's self-cascoded sink legs turn that into 19 nA/V of Iref.
      - serious
