@@ -886,6 +886,16 @@ Gm sweep at slow_cold
   Fix: a first sweep walks from the operating point out to -140 mV, so that
   the sweep starts from a solved point. The same deck then converges, and
   its current at zero input matches the earlier run's to 1e-14 A.
+  That fix was run on the deck alone, at the operating point that the
+  deck's own run left. In the clean-clone runs of 51b7abd the walk itself
+  stopped at its first step of -4 mV at slow_cold, so the walk did not
+  remove the cause. The cause was the tolerances: abstol of 1e-16 A and
+  vntol of 1e-10 V, which the currents of the off devices at -40 C cannot
+  meet in a step.
+  Fix: abstol 1e-14 A and vntol 1e-9 V. The slow_cold deck of that run
+  then converges over the whole sweep, and at fast_hot, where both settings
+  converge, no point of the sweep moves by more than 9e-15 A and the fitted
+  third-order term by less than 1e-5 of itself.
 
 Comparator decisions
 --------------------

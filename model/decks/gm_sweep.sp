@@ -55,10 +55,12 @@ alter Vholdn dc = $&vg_cm
 * because ota1 at 0.64 V into 150 kOhm stopped the sweep at slow_cold. the sweep
 * reaches past full scale, so that the model never holds an input at its edge; each
 * point costs about 1.5 s, and 4 mV steps fit the polynomial as well as 2 mV steps.
-option reltol=1e-7 abstol=1e-16 vntol=1e-10
+* abstol of 1e-16 A and vntol of 1e-10 V stopped the sweep at slow_cold, and 1e-14 A with
+* 1e-9 V moves no point by more than 1e-14 A, five decades under the third harmonic
+option reltol=1e-7 abstol=1e-14 vntol=1e-9
 
 * a first sweep walks out from the operating point, so that the sweep below starts from a
-* solved point at its far edge; started cold at -140 mV it failed to converge at slow_cold
+* solved point at its far edge
 dc Vdiff_held 0 -@GM_RANGE@ -0.004
 dc Vdiff_held -@GM_RANGE@ @GM_RANGE@ 0.004
 let i_diff = i(Vholdp) - i(Vholdn)
