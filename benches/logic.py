@@ -1,8 +1,9 @@
 #!/usr/bin/env python3
-"""Self-checking Icarus bench of the delay chain, on the RTL and on its synthesised netlist.
+"""Self-checking Icarus benches of the logic blocks, each on its RTL and on its synthesised netlist.
 
-The netlist is synthesised afresh in the run folder with the project's own Yosys
-script, so it always follows rtl/delay_chain.sv.
+Every netlist is synthesised afresh in the run folder with the project's own Yosys script, so it
+always follows the RTL.  The three figures are printed once for each design, after the lines of
+its two runs.
 """
 
 import os
@@ -14,8 +15,26 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURES = ("checked_cycles", "failures", "reset_unknowns")
-SEED = 1
-CYCLES = 2000
+TIMEOUT_S = 600
+BITSTREAM = ROOT / "tests/cases/decimator_bitstream.txt"
+
+DESIGNS = {
+    "delay_chain": {
+        "bench": ["delay_chain_model.sv", "delay_chain_tb.sv"],
+        "options": ["+seed=1", "+cycles=2000"],
+        "extra": (),
+    },
+    "cycle_counter": {
+        "bench": ["cycle_counter_model.sv", "cycle_counter_tb.sv"],
+        "options": ["+cycles=131072"],
+        "extra": (),
+    },
+    "decimator": {
+        "bench": ["cycle_counter_model.sv", "decimator_model.sv", "decimator_tb.sv"],
+        "options": ["+seed=1", f"+bitstream={BITSTREAM}"],
+        "extra": ("checked_words",),
+    },
+}
 
 
 def fail(message):
@@ -23,12 +42,12 @@ def fail(message):
     sys.exit(1)
 
 
-def parse_run(text, label):
-    """Return the three figures of one testbench log, or stop when the run did not finish."""
+def parse_run(text, label, extra=()):
+    """Return the figures of one testbench log, or stop when the run did not finish."""
     if "run complete" not in text.splitlines():
         fail(f"{label}: the testbench did not reach its end")
     figures = {}
-    for name in FIGURES:
+    for name in FIGURES + tuple(extra):
         values = re.findall(rf"^{name} = (\S+)$", text, re.MULTILINE)
         if len(values) != 1:
             fail(f"{label}: expected one '{name} = N' line, found {len(values)}")
@@ -49,12 +68,46 @@ def combine(runs):
     }
 
 
+def run_line(design, label, figures):
+    words = f", {figures['checked_words']} words" if "checked_words" in figures else ""
+    return (f"{design} {label}: {figures['checked_cycles']} cycles{words}, {figures['failures']} mismatches, "
+            f"{figures['reset_unknowns']} unknown samples after reset")
+
+
+def report(results):
+    """The printed lines: for each design its runs, then its three figures."""
+    if not results:
+        fail("no design to report")
+    lines = []
+    for design, runs in results.items():
+        if not runs:
+            fail(f"{design}: no run to report")
+        lines += [run_line(design, label, figures) for label, figures in runs.items()]
+        lines += [f"{name} = {value}" for name, value in combine(list(runs.values())).items()]
+    return lines
+
+
 def run(command, cwd, log):
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, timeout=600)
+    try:
+        with open(log, "w") as handle:
+            result = subprocess.run(command, cwd=cwd, stdout=handle, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired:
+        fail(f"'{' '.join(map(str, command))}' ran past {TIMEOUT_S} s, see {log}")
     if result.returncode != 0:
         fail(f"'{' '.join(map(str, command))}' exited with {result.returncode}, see {log}")
     return Path(log).read_text()
+
+
+def synthesise(design, work):
+    """The design's netlist, from its own Yosys script run in the work folder."""
+    for suffix in (".sv", ".tcl"):
+        shutil.copy(ROOT / "rtl" / f"{design}{suffix}", work / "rtl" / f"{design}{suffix}")
+    netlist = work / "build" / f"{design}.v"
+    netlist.unlink(missing_ok=True)
+    run(["yosys", "-q", "-c", f"rtl/{design}.tcl"], work, work / f"{design}.synth.log")
+    if not netlist.is_file():
+        fail(f"synthesis wrote no {netlist}")
+    return netlist
 
 
 def main():
@@ -67,37 +120,33 @@ def main():
     for tool in ("yosys", "iverilog", "vvp"):
         if shutil.which(tool) is None:
             fail(f"{tool} is not on PATH")
-
-    # synthesis in the run folder
+    if not BITSTREAM.is_file():
+        fail(f"{BITSTREAM}: no such bitstream")
     (work / "rtl").mkdir(exist_ok=True)
     (work / "build").mkdir(exist_ok=True)
-    for name in ("delay_chain.sv", "delay_chain.tcl"):
-        shutil.copy(ROOT / "rtl" / name, work / "rtl" / name)
-    netlist = work / "build" / "delay_chain.v"
-    netlist.unlink(missing_ok=True)
-    run(["yosys", "-q", "-c", "rtl/delay_chain.tcl"], work, work / "synth.log")
-    if not netlist.is_file():
-        fail(f"synthesis wrote no {netlist}")
 
-    bench = [ROOT / "rtl/tb/delay_chain_model.sv", ROOT / "rtl/tb/delay_chain_tb.sv"]
-    designs = {
-        "rtl": [ROOT / "rtl/delay_chain.sv"],
-        "netlist": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1",
-                    cell_models / "primitives.v", cell_models / "sky130_fd_sc_hd.v", netlist],
-    }
+    results = {}
+    for design, setup in DESIGNS.items():
+        netlist = synthesise(design, work)
+        bench = [ROOT / "rtl/tb" / name for name in setup["bench"]]
+        sources = {
+            "rtl": [ROOT / "rtl" / f"{design}.sv"],
+            "netlist": ["-DFUNCTIONAL", "-DUNIT_DELAY=#1",
+                        cell_models / "primitives.v", cell_models / "sky130_fd_sc_hd.v", netlist],
+        }
+        results[design] = {}
+        for label, design_sources in sources.items():
+            name = f"{design}_{label}"
+            image = work / f"{name}.vvp"
+            run(["iverilog", "-g2012", "-o", image, *design_sources, *bench], work, work / f"{name}.compile.log")
+            options = setup["options"]
+            if design == "decimator":
+                options = options + [f"+impulse={work / f'{name}_impulse.txt'}"]
+            text = run(["vvp", "-n", image, *options], work, work / f"{name}.log")
+            results[design][label] = parse_run(text, name, setup["extra"])
 
-    runs = []
-    for label, sources in designs.items():
-        image = work / f"{label}.vvp"
-        run(["iverilog", "-g2012", "-o", image, *sources, *bench], work, work / f"{label}.compile.log")
-        text = run(["vvp", "-n", image, f"+seed={SEED}", f"+cycles={CYCLES}"], work, work / f"{label}.log")
-        figures = parse_run(text, label)
-        print(f"{label}: {figures['checked_cycles']} cycles, {figures['failures']} mismatches, "
-              f"{figures['reset_unknowns']} unknown samples after reset")
-        runs.append(figures)
-
-    for name, value in combine(runs).items():
-        print(f"{name} = {value}")
+    for line in report(results):
+        print(line)
 
 
 if __name__ == "__main__":

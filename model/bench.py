@@ -125,6 +125,7 @@ def main(argv=None):
 
     runs = None
     try:
+        import decimator
         import modulator
 
         site = blocks.corner()
@@ -157,12 +158,16 @@ def main(argv=None):
             bins, window_db = modulator.record_checks(drawn_parameters)
             say("band_bins", bins)
             say("window_margin_db", window_db - sndr)
+            words = decimator.record_words(records)
+            sndr_decimated = decimator.words_sndr_db(words, frequency, drawn_parameters.clock_hz)
+            say("sndr_decimated_db", sndr_decimated)
+            say("sndr_decimated_gap_db", abs(sndr_decimated - sndr))
             if runs is not None:
                 parameters = modulator.load_parameters(nominal_path)
                 for label, vin in INPUTS:
                     model_means[label] = modulator.dc_mean(parameters, vin, reset_cycles=RESET_CYCLES,
                                                            settle_cycles=SETTLE_CYCLES, measured_cycles=MEASURED_CYCLES)
-        except modulator.ModelError as error:
+        except (modulator.ModelError, decimator.BitstreamError) as error:
             failure = f"model: {error}"
         say("model_s", time.time() - modelled)
 

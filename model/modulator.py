@@ -483,7 +483,7 @@ def spectrum_powers(record, tone_hz, clock_hz, band_hz):
     in_band = (frequencies >= band_hz[0]) & (frequencies <= band_hz[1])
     signal = np.zeros(len(spectrum), dtype=bool)
     signal[max(centre - SIGNAL_BINS, 0):centre + SIGNAL_BINS + 1] = True
-    if not in_band[centre]:
+    if centre >= len(spectrum) or not in_band[centre]:
         raise ModelError(f"the {tone_hz} Hz tone lies outside the band {band_hz[0]} to {band_hz[1]} Hz")
     return spectrum, signal, in_band & ~signal, centre
 
