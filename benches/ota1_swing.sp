@@ -9,7 +9,7 @@ Rref vref_source VREF 10k
 xbias VREF ib_gm ib_ota ib_gm2 iref vcm vcmvg VDD 0 bias
 
 * the bias outputs of gm_input and the dac feed diodes sized as their references
-XMload_gm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMload_gm ib_gm ib_gm 0 0 sky130_fd_pr__nfet_01v8_lvt w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMload_iref iref iref VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=7
 
 * amplifier and its loads, x2 held at 0.9 V in place of its integrating swing

@@ -61,14 +61,13 @@ XMsense2 sn ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.
 * small, it only has to lift ng out of the zero-current state
 XMstart pg sn ng VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias outputs, 5, 2 and 1 core units
-* the input gm's five units sit under one cascode on vcpb, because their own output
+* bias outputs, 2, 1 and 1 core units
+* each output only sets the tails of a differential stage, whose noise is common mode, so
+* the outputs run at the least current their mirrors hold well; 5 and 2 units took 7 uW more
+* the input gm's two units sit under one cascode on vcpb, because their own output
 * conductance let the gm tails follow VDD, the largest supply path of the bias
 XMib_gm_1 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_gm_2 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_gm_3 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_gm_4 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_gm_5 ib_gm_m pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_gm_c ib_gm vcpb ib_gm_m VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * cascode line, referred to VDD
@@ -80,7 +79,6 @@ XMlinep_d vcpb vcpb linep VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.2
 XMlinep_k vcpb vref_f linep_k VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlinep_n linep_k ng VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMib_ota_1 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMib_ota_2 ib_ota pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMib_gm2_1 ib_gm2 pg VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * cascode gates on VREF through a low-pass

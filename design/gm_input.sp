@@ -17,16 +17,25 @@ XRtailp tail_p VSS VSS sky130_fd_pr__res_high_po w=2 l=50 $ one unit, 0.21 V at 
 XRtailn tail_n VSS VSS sky130_fd_pr__res_high_po w=2 l=50 $ matches XRtailp
 
 * sink reference for ib_gm
-XMref ib_gm ib_gm ref_s VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=10 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ a fifth of a tail sink at the same density
-XRref1 ref_s ref1 VSS sky130_fd_pr__res_high_po w=2 l=50 $ five units, five times the tail resistor
+XMref ib_gm ib_gm ref_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2 uA, 1/12.5 of a tail sink at the same density
+XRref1 ref_s ref1 VSS sky130_fd_pr__res_high_po w=2 l=50 $ 12.5 units, 12.5 times the tail resistor
 XRref2 ref1 ref2 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
 XRref3 ref2 ref3 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
 XRref4 ref3 ref4 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
-XRref5 ref4 VSS VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref5 ref4 ref5 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref6 ref5 ref6 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref7 ref6 ref7 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref8 ref7 ref8 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref9 ref8 ref9 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref10 ref9 ref10 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref11 ref10 ref11 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref12 ref11 ref12 VSS sky130_fd_pr__res_high_po w=2 l=50 $ unit
+XRref13a ref12 VSS VSS sky130_fd_pr__res_high_po w=2 l=50 $ half a unit as a parallel pair
+XRref13b ref12 VSS VSS sky130_fd_pr__res_high_po w=2 l=50 $ half a unit as a parallel pair
 
 * current into the load diode
-XMpbias pg ib_gm pbias_s VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the reference, 2.5 uA
-XRpbias pbias_s VSS VSS sky130_fd_pr__res_high_po w=1 l=255 $ 83 kOhm, twice the reference resistor
+XMpbias pg ib_gm pbias_s VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a tenth of a tail sink, 2.5 uA
+XRpbias pbias_s VSS VSS sky130_fd_pr__res_high_po w=1 l=255 $ 83 kOhm, ten times the tail resistor
 
 * loads, 25 uA a side
 XMloadp vgp pg loadp_s VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9 $ 1000 um2 for flicker, lvt and w/l of 40 leave 0.3 V of margin at slow_cold
@@ -47,7 +56,7 @@ XMcmr pg vcmvg cmr_s VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=
 XRcms cms_s cm_s VSS sky130_fd_pr__res_high_po w=1 l=307 $ 100 kOhm cuts the loop gain so the load gate pole lies above the crossover
 XRcmr cmr_s cm_s VSS sky130_fd_pr__res_high_po w=1 l=307 $ matches XRcms
 XMcmtail cm_s ib_gm cmtail_s VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.25 uA, half of it is what the diode lacks at balance
-XRcmtail cmtail_s VSS VSS sky130_fd_pr__res_high_po w=1 l=511 $ 166 kOhm, four times the reference resistor
+XRcmtail cmtail_s VSS VSS sky130_fd_pr__res_high_po w=1 l=511 $ 166 kOhm, twenty times the tail resistor
 
 * wire loads toward ota1 and the dac, estimated
 cwvgp vgp VSS 50f

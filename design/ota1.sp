@@ -2,7 +2,7 @@
 .subckt ota1 vgp vgn x1p x1n vcm ib_ota VDD VSS
 
 * bias reference for ib_ota
-XMbias ib_ota ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l of 8 in every mirror for output resistance
+XMbias ib_ota ib_ota VSS VSS sky130_fd_pr__nfet_01v8 w=2.17 l=8 ad=0.63 as=0.63 pd=4.92 ps=4.92 $ 1 uA, l of 8 in every mirror for output resistance, w of 2.17 and not 2 because the narrow device carries more than its share
 
 * input pair
 XMinp fa vgp tail VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=3 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ w/l of 20 holds 3 uA in weak inversion, l of 3 for gain
