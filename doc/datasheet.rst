@@ -367,8 +367,9 @@ Typical curves
    Bitstream spectra of the transistor loop with the extracted array (solid)
    and of the model on the same input with noise and jitter off (dashed),
    8192 cycles, Hann window, 250 Hz at -6 dBFS at tt and at -8 dBFS at the
-   highest R x C. The transistor runs are from the tree before the DAC
-   reference's mend, with device noise silent in the transient. Made by
+   highest R x C. The transistor runs are from the tree of 51b7abd, before
+   the bias's reference outputs were cut, with device noise silent in the
+   transient. Made by
    ``spectrum/spectrum.py`` (``make spectrum``), figures in the design notes.
 
 .. figure:: dac_array_layout.png

@@ -974,15 +974,13 @@ Transistor spectra
   8192 cycles after 68 settling cycles, and the model on the same input with
   noise and jitter off, one Hann-window estimator for both, the noise taken
   from the band's second bin on and scaled to the band's bins. Device noise
-  is silent in the transient. The four transistor runs took 46 min (4096
-  cycles) to 85 min (8192 cycles) side by side. They ran on the tree before
-  the reference's mend and with breakpoints every 0.25 ns (the grid that let
-  decisions at 1 mV to 1.7 mV flip at tt, see above), and were not repeated
-  on the final tree. A run of ``make spectrum`` on the cascoded array
-  (7ee3760) was started beside two clean-clone runs. Its 4096-cycle run at
-  -3 dBFS finished and its three 8192-cycle runs had not at the end of the
-  session, so the table below is still the earlier tree's. The model's parameters come from the sweeps'
-  ``model_extreme`` runs on the mended reference.
+  is silent in the transient. The table is the run on the tree of 51b7abd
+  (cascoded array, bias with its cascode-gate low-pass), with the model's
+  parameters from that tree's ``model_extreme`` runs at tt and at the highest
+  R x C. The four transistor runs took 2 h 20 min (8192 cycles) side by side
+  with a clean-clone run and three other workers on the machine, and 1 h 10
+  min for the 4096-cycle case. The earlier run, on the tree before the
+  reference's mend, read 86.8, 80.8, 81.2 and 82.0 dB on transistors.
 
   .. list-table::
      :header-rows: 1
@@ -992,29 +990,29 @@ Transistor spectra
        - Model: SNDR, whole band, HD3
        - x1 peak a side, transistors / model
      * - tt, 250 Hz, -6 dBFS
-       - 86.8 dB, 84.6 dB, -90.6 dBc
-       - 90.6 dB, 90.9 dB, -91.3 dBc
-       - 0.171 / 0.157 V
+       - 84.9 dB, 83.5 dB, -85.7 dBc
+       - 86.3 dB, 68.0 dB, -89.3 dBc
+       - 0.177 / 0.157 V
      * - highest R x C, 250 Hz, -6 dBFS
-       - 80.8 dB, 80.9 dB, -83.6 dBc
-       - 82.3 dB, 67.9 dB, -88.1 dBc
-       - 0.115 / 0.118 V
+       - 81.3 dB, 81.5 dB, -82.3 dBc
+       - 87.5 dB, 87.8 dB, -89.0 dBc
+       - 0.129 / 0.105 V
      * - highest R x C, 250 Hz, -8 dBFS
-       - 81.2 dB, 66.3 dB, -82.1 dBc
-       - 76.3 dB, 76.7 dB, -78.9 dBc
-       - 0.100 / 0.092 V
+       - 79.5 dB, 66.2 dB, -80.3 dBc
+       - 80.7 dB, 81.0 dB, -81.9 dBc
+       - 0.101 / 0.093 V
      * - tt, 500 Hz, -3 dBFS (4096 cycles, HD3 out of band)
-       - 82.0 dB, 82.5 dB, -71.2 dBc
-       - 84.6 dB, 85.5 dB, -70.1 dBc
-       - 0.233 / 0.220 V
+       - 86.1 dB, 65.4 dB, -76.0 dBc
+       - 89.1 dB, 89.0 dB, -69.4 dBc
+       - 0.233 / 0.227 V
 
-  The transistors and the model agree within 1.6 dB to 3.8 dB at -6 and
-  -3 dBFS, the transistors being lower, and the swings within 10%. A single
-  record of 8192 cycles scatters by a few dB with its phase, so the -8 dBFS
-  case, where the model reads 4.9 dB lower than the transistors, does not
-  show that the loop's third harmonic of the model (-78.9 dBc) is absent on
-  transistors (-82.1 dBc): the review's run on the earlier tree read
-  -78.7 dBc there. The whole-band figures of 66 dB to 68 dB come from the
-  record's residual DC in the first bin, in one record of each source and not
-  the other. The -3 dBFS run shows the loop clean at 0.23 V a side, where the
-  model once clipped.
+  The transistors read 1.2 dB to 3.0 dB under the model at tt and at -8 dBFS,
+  and 6.2 dB under it at the highest R x C at -6 dBFS, where the model's
+  third harmonic (-89.0 dBc) is 6.7 dB below the transistors' (-82.3 dBc).
+  One record of 8192 cycles scatters by a few dB with its phase, and the
+  earlier tree's model read -88.1 dBc there against -83.6 dBc on
+  transistors, so the gap in HD3 at the highest R x C was there before the
+  mend and is not closed by it. The model's HD3 row compares the Gm alone at
+  1 kHz, and the loop's own third harmonic at 250 Hz lies outside it. The
+  whole-band figures of 65 dB to 68 dB come from the record's residual DC in
+  the first bin. The -3 dBFS run shows the loop clean at 0.23 V a side.
