@@ -6,7 +6,7 @@ export TMPDIR ?= /tmp
 
 all: loop
 
-build: build/delay_chain.sp layout
+build: build/delay_chain.sp build/cycle_counter.sp build/decimator.sp layout
 
 fit: deps
 	$(PYTHON) design/fir_fit.py
@@ -47,6 +47,20 @@ build/delay_chain.sp: rtl/delay_chain.sv rtl/delay_chain.tcl rtl/spice_netlist.p
 	mkdir -p build
 	yosys -q -l build/delay_chain.yosys.log -c rtl/delay_chain.tcl
 	$(PYTHON) rtl/spice_netlist.py build/delay_chain.json --ports "$(DELAY_CHAIN_PORTS)" --no-cells -o $@
+
+CYCLE_COUNTER_PORTS := clk rst_n count0 count1 count2 count3 count4 count5 strobe VDD VSS
+
+build/cycle_counter.sp: rtl/cycle_counter.sv rtl/cycle_counter.tcl rtl/spice_netlist.py
+	mkdir -p build
+	yosys -q -l build/cycle_counter.yosys.log -c rtl/cycle_counter.tcl
+	$(PYTHON) rtl/spice_netlist.py build/cycle_counter.json --top cycle_counter --ports "$(CYCLE_COUNTER_PORTS)" --no-cells -o $@
+
+DECIMATOR_PORTS := clk rst_n bs strobe $(foreach bit,$(shell seq 0 19),dout$(bit)) dvalid VDD VSS
+
+build/decimator.sp: rtl/decimator.sv rtl/decimator.tcl rtl/spice_netlist.py
+	mkdir -p build
+	yosys -q -l build/decimator.yosys.log -c rtl/decimator.tcl
+	$(PYTHON) rtl/spice_netlist.py build/decimator.json --top decimator --ports "$(DECIMATOR_PORTS)" --no-cells -o $@
 
 clean:
 	rm -rf build

@@ -1,5 +1,5 @@
 * sabrereadout top cell
-.subckt sabrereadout VDD VSS INP INN VREF CLK RST_N BS
+.subckt sabrereadout VDD VSS INP INN VREF CLK RST_N BS STROBE
 
 * first integrator
 xgm INP INN vgp vgn vcmvg ib_gm VDD VSS gm_input
@@ -12,6 +12,9 @@ xsum x1p x1n x2p x2n yp yn VSS summer
 * quantiser and delay chain
 xcmp yp yn CLK d db VDD VSS comparator
 xchain CLK RST_N d q0 q1 q2 q3 qb0 qb1 qb2 qb3 BS VDD VSS delay_chain
+
+* cycle counter, whose wrap is the decimator's word strobe
+xcount CLK RST_N count0 count1 count2 count3 count4 count5 STROBE VDD VSS cycle_counter
 
 * fir dac, main taps into the virtual ground, compensation taps into y
 xsw q0 q1 q2 q3 qb0 qb1 qb2 qb3

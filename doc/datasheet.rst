@@ -66,6 +66,15 @@ Pins
    * - BS
      - digital out
      - bitstream, the chain's newest bit, valid after each falling edge; 1 stands for +full scale
+   * - STROBE
+     - digital out
+     - word strobe of the cycle counter, high for one clock period in 64 (falling edge to falling edge); the decimator's word edge
+   * - DOUT[19:0]
+     - digital out
+     - decimated word of the sinc3 decimator, two's complement, 8 kS/s
+   * - DVALID
+     - digital out
+     - high for the one clock period after the rising edge on which DOUT takes a new word
 
 Operating conditions
 --------------------
@@ -332,6 +341,61 @@ the supply gain against the signal gain, and the total is their complex sum.
 
 The worst of 20 mismatch samples a corner is 80.9 dB at slow_cold.
 
+
+Decimator
+---------
+
+The decimator is a third-order CIC filter that decimates the bitstream by 64
+to 20-bit words at 8 kS/s. It is synthesised to sky130_fd_sc_hd cells from
+``rtl/decimator.sv`` and sits beside the modulator's top cell, which holds
+the 6-bit cycle counter (``rtl/cycle_counter.sv``) whose wrap is the word
+strobe. The integrators take BS on the rising edge of CLK, half a period
+after the delay chain has changed it, with BS = 1 counted as +1 and BS = 0
+as -1. The combs run on the rising edge that sees STROBE high, and DOUT
+takes the new word on that edge. Wrap-around arithmetic is exact for a CIC,
+so every register is 20 bits wide.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Parameter
+     - Value
+     - Source
+   * - Word format
+     - 20 bits, two's complement; +2^18 at a bitstream of all ones, -2^18 at all zeros
+     - RTL and gates, logic bench
+   * - Word rate
+     - 8 kS/s (CLK / 64)
+     -
+   * - Words after reset that hold the filter's fill
+     - 3 (exact from the fourth word on)
+     - logic bench
+   * - Latency of a bit to the first word that holds it
+     - 3 clock periods; group delay 97.5 clock periods (190 us)
+     - logic bench, impulse response
+   * - Response at 1 kHz
+     - -0.673 dB
+     - RTL impulse response
+   * - Attenuation over 7 kHz to 9 kHz (aliases into the band)
+     - at least 51.4 dB (least at 7 kHz)
+     - RTL impulse response
+   * - Cell area
+     - 8518 um2 (counter 364 um2)
+     - stock OpenROAD flow, routed
+   * - Power at tt
+     - 2.65 uW
+     - power bench, kit cells on their own supply
+   * - SNDR of the words, 250 Hz at -6 dBFS, highest R x C
+     - 80.15 dB (bitstream 80.37 dB)
+     - model with its bit-true decimator
+
+.. figure:: decimator_response.png
+
+   Magnitude response of the decimator from the RTL's own impulse response
+   (half the difference of pairs of logic-bench runs that differ in one bit),
+   with the 1 kHz droop and the 7 kHz to 9 kHz alias band marked. Made by
+   ``rtl/tb/decimator_response.py`` from the logic bench's output.
 
 Typical curves
 --------------

@@ -265,3 +265,18 @@ row says so and the item stands in ``signoff/pending``.
      - minor
      - None yet. The row is judged without mismatch, and the design notes give about 5 dB of SQNR for a 16% error.
      - listed in ``signoff/pending``
+   * - Y3
+     - The power row had 5.2 uW of margin, and the decimator's logic takes about 4 to 5 uW at 512 kHz, but no power bench held it.
+     - serious
+     - The Gm and OTA reference outputs of the bias run at 2 and 1 units (6.7 uW less), and the decimator's kit-cell netlist is in the power bench on its own supply source.
+     - rows ``power`` and ``power_with_logic``
+   * - Y4
+     - The chop and the word strobe were to come from the decimator's counter, which no transistor run holds, so a chopped loop could not run on transistors without an ideal pulse source between blocks.
+     - serious
+     - A 6-bit cycle counter of kit cells in the top cell, on CLK and RST_N, whose wrap is the strobe (pin STROBE) and whose bit 5 toggles every 32 cycles.
+     - the loop benches, which hold the counter; rows ``logic_*`` and ``flow_*`` on the counter
+   * - Y5
+     - The decimator would take BS on the falling edge that changes it, across two separately built blocks, with about 0.1 ns of hold margin at the fast corner and no flow timing that path.
+     - moderate
+     - BS is taken on the rising edge, and the decimator's constraints take BS's and STROBE's input delays from the routed delay chain and counter in the same flow run.
+     - row ``flow_hold`` on the decimator; the logic bench on gates

@@ -1,18 +1,13 @@
-export DESIGN_NAME = delay_chain
 export PLATFORM = sky130hd
 
 FLOW_DIR := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 
-# the netlist that the loop simulates, from rtl/delay_chain.tcl, in place of the
-# flow's own synthesis: its flops are all of one kind behind one clock inverter
-export SYNTH_NETLIST_FILES = $(DELAY_CHAIN_NETLIST)
-export SDC_FILE = $(FLOW_DIR)/delay_chain.sdc
+# the project's own netlist from rtl/DESIGN.tcl, in place of the flow's synthesis, so that the
+# layout holds the cells that the loop and power benches simulate
+export SYNTH_NETLIST_FILES = $(DESIGN_NETLIST)
+export SDC_FILE = $(FLOW_DIR)/$(DESIGN_NAME).sdc
 
-export DIE_AREA = 0 0 60 60
-export CORE_AREA = 10 10 50 50
-export PLACE_DENSITY = 0.3
-
-# drive 2 at the ports, as in the project's netlist, because the default pick is a
+# drive 2 at the ports, as in the project's netlists, because the default pick is a
 # delay buffer that gives 0.8 ns edges on the dac switch gates at the slow corner
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2
 
