@@ -1016,3 +1016,83 @@ Transistor spectra
   1 kHz, and the loop's own third harmonic at 250 Hz lies outside it. The
   whole-band figures of 65 dB to 68 dB come from the record's residual DC in
   the first bin. The -3 dBFS run shows the loop clean at 0.23 V a side.
+
+Decimator and the power row
+---------------------------
+
+Power for the decimator
+  Cause: the power row had 4.7 uW of margin at tt (245.3 uW) before the
+  decimator, whose kit cells take 2.65 uW at tt in the power bench on their
+  own supply source, and the project's own row holds the total at 240 uW so
+  that a chopped mode has room.
+  Attempt 1: gm2's output branches at 3 uA a side (fold sources of 8 units,
+  sinks of 3). The power bench read 238.5 uW, but gm2's Gm at 0.35 V a side
+  fell to 0.318 of its value at zero at tt, -40 C and 1.62 V, and to 0.709 at
+  fast_hot, -40 C and 1.62 V, against 0.97, because the output branch
+  starves at full swing where the tail and fold currents come from different
+  mirrors.
+  Attempt 2: 4 uA a side. gm2's linear range held at tt and fast_hot but
+  read 0.9675 at slow_cold against 0.97. Both gm2 attempts were dropped.
+  Attempt 3: the bias's reference outputs for the input Gm and ota1 at 2 and
+  1 units instead of 5 and 2. Each sets only the tails of a differential
+  stage, whose noise is common mode, so the reference diodes in gm_input and
+  ota1 were scaled with them at the same current density (ota1's diode at
+  w = 2.17 um, because a 2 um device carried 9% more than its share). At
+  tt the power bench read 238.65 uW without the decimator, noise 2.846 uV,
+  PSRR 83.8 dB worst of 20 samples, and at slow_cold the start-up, bias
+  loop, PSRR, HD3, gm2 and ota1 rows were all met (``signoff sim`` of the
+  changed tree). This change stands. With the decimator the total is about
+  241.5 uW, and the project's row stays in ``signoff/pending``. Gating the
+  clock of the comb and output registers at the word rate is the next step.
+
+Decimated SNDR in the model
+  Cause: the model's SNDR takes the plain mean out of a record ahead of its
+  window, and the three words that hold the filter's fill after reset moved
+  that mean enough to leak into the band's lowest bins, 77.3 dB at tt where
+  the words read 81.3 dB without them.
+  Fix: each record is decimated as the periodic record that its coherent
+  tone makes it, with the filter filled from the record's own last 192 bits
+  and the fill words dropped. A window-weighted mean changed the figure by
+  less than 0.01 dB.
+
+Aliasing of the decimator
+  The plan put the aliased quantisation noise 14 dB under the in-band noise.
+  The model's ideal loop, with noise off, gives 89.5 dB on the bitstream and
+  87.3 dB on the words, and 89.9 dB when the words are filtered at the full
+  rate and not decimated, so the aliased part is only about 2 dB under the
+  in-band quantisation noise. The thermal noise hides most of it today (a gap
+  of 0.22 dB at the highest R x C and 0.39 dB at tt). A chopped mode, whose
+  SNDR the quantisation noise would set, will see the gap near 2 dB.
+
+Clock gating of the comb registers
+  A scratch run of the decimator's kit cells alone over one word, with ideal
+  inputs, puts 1.10 uW in the adders, 0.80 uW in the 60 integrator flops,
+  0.70 uW in the 81 comb and output flops (almost all of it clock, since
+  they change once a word) and 0.36 uW in the clock buffer and pins. A kit
+  clock gate (dlclkp_1 on the strobe) ahead of those 81 flops took their
+  share to 0.09 uW and the clock's to 0.21 uW, about 0.5 uW in all, which
+  would leave the total near 241 uW, still over the project's 240 uW. The
+  RTL was not changed.
+
+Run time of the loop with the counter
+  The counter's 27 kit cells add 322 transistors and 1,719 equations to
+  every transistor loop, and ngspice spends about three times as long
+  loading the matrix: one loop at tt took 692 s against 261 s without the
+  counter, side by side on one machine. Every loop deck pays it (loop,
+  loop_negative, loop_overload, the model bench's loops and the spectrum).
+
+Run time of the power bench
+  With the decimator's kit cells (about 47,000 equations) the power bench
+  took 34 minutes of one thread with the default solver and 32 minutes with
+  KLU and a 100 ns step cap (which gave the same analog power as 20 ns,
+  245.470 uW both), over signoff's default time-out of 30 minutes for a
+  deck, so the bench has ``minutes = 60``. It is the longest single run of
+  CI.
+
+Clock tree of the decimator
+  The stock flow built the decimator's clock tree of 17 clkbuf_16, whose
+  share of the flow's power estimate was 3.46 uW. The decimator and counter
+  configurations limit the tree to clkbuf_2 and clkbuf_4, which took it to
+  2.17 uW. The flow's power figure comes from OpenSTA's propagated
+  activities and reads about ten times the power bench's figure for the
+  decimator, so the datasheet takes the power bench's.

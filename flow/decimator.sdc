@@ -10,8 +10,8 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # bs leaves the delay chain and strobe the cycle counter after a falling edge. run_flow.py
-# reads their latest arrival at the slow corner and their earliest at the fast corner from
-# those blocks' routed timing in the same run, and passes them on here in ns
+# reads their latest and earliest arrival over the slow and fast corners from those blocks'
+# routed timing in the same run, and passes them on here in ns
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [get_ports {bs strobe}]
 set_input_delay -clock clk -clock_fall -max $::env(BS_DELAY_MAX_NS) [get_ports bs]
 set_input_delay -clock clk -clock_fall -min $::env(BS_DELAY_MIN_NS) [get_ports bs]
