@@ -136,7 +136,9 @@ lowest and highest R x C, and the mismatch samples that the row names. The
 figures come from ``signoff run signoff/sabrereadout.toml`` in the
 clean-clone CI run of 7ee3760 (spec/table.md, 2026-12-24). The changes after
 it, and the figures that they move, are given in the README and in the
-design notes. The model rows use the model's own
+design notes. The decimator, the counter and the bias's smaller reference
+outputs came after it. Their figures are in the section on the decimator
+and in the README, from the clean-clone run of 546cac3. The model rows use the model's own
 block runs at the same corner, with the extracted DAC array. The crossing
 runs of the design notes add the cases that no row reaches.
 
@@ -381,14 +383,14 @@ so every register is 20 bits wide.
      - at least 51.4 dB (least at 7 kHz)
      - RTL impulse response
    * - Cell area
-     - 8518 um2 (counter 364 um2)
-     - stock OpenROAD flow, routed
+     - 8223 um2 (counter 345 um2)
+     - stock OpenROAD flow, routed (clean-clone run of 546cac3)
    * - Power at tt
      - 2.65 uW
-     - power bench, kit cells on their own supply
+     - power bench, kit cells on their own supply (clean-clone run of 546cac3)
    * - SNDR of the words, 250 Hz at -6 dBFS, highest R x C
-     - 80.15 dB (bitstream 80.37 dB)
-     - model with its bit-true decimator
+     - 80.24 dB (bitstream 80.46 dB); 79.91 dB at slow_cold
+     - model with its bit-true decimator (clean-clone run of 546cac3)
 
 .. figure:: decimator_response.png
 
@@ -453,7 +455,11 @@ for +50 mV. The bitstream mean rows are judged without mismatch.
 Open items
 ----------
 
-One row of the project's own stands in ``signoff/pending``. With the DAC at
+Two rows of the project's own stand in ``signoff/pending``. The total power
+with the cycle counter and the decimator reads 241.48 uW at tt (238.83 uW of
+modulator and 2.65 uW of decimator, clean-clone run of 546cac3), which meets
+the specification's 250 uW but not the project's 240 uW, kept so that a
+chopped mode has room. With the DAC at
 1111 and +100 mV the noise is 1.24 times that at 1010 and 0 V at tt, against
 1.15, although both states meet the noise row. The bias regulation loop has
 7.4 dB to 8.0 dB of gain margin and the sources' compensation unit spreads by

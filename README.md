@@ -42,6 +42,17 @@ the supply rejection by block.
 
 The layout picture is made from the built GDS by `make layout-png` (`layout/png.py`).
 
+A sinc3 decimator (`rtl/decimator.sv`) turns the bitstream into 20-bit words
+at 8 kS/s (DOUT, DVALID). A 6-bit cycle counter of kit cells in the top cell
+gives its word strobe (STROBE), so the counter runs in every transistor loop,
+and the decimator's kit cells run in the power bench on their own supply. The
+delay chain, the counter and the decimator each have a self-checking
+testbench with a reference model and a reset test in Icarus, on the RTL and
+on the gates, and go through the stock OpenROAD flow. The model has a
+bit-true twin of the decimator, which matches the RTL word for word in
+`tests/test_decimator.py`, and prints the SNDR of the words beside that of
+the bitstream.
+
 ## Results
 
 The figures below come from one clean-clone run of `bash .ci/run` on commit
@@ -99,30 +110,48 @@ width (row `sndr_highest_rc`), the delay chain's reset pattern typed in the
 wrong order (row `logic_failures`) and a reference unit of the drawn DAC array
 strapped to main tap 0 (LVS of `signoff/dac_array.toml`).
 
-Two changes came after that run. The bias's cascode gates take VREF through
-a 1 MOhm, 5 pF low-pass, because VREF reached the regulation loop through
-them and the bias-loop bench read 75.9 deg where the loop broken at its
-feedback gate reads 53.7 deg; the clean-clone run of 8313541 reads 56.4,
-65.2 and 50.8 deg at tt, slow_cold and fast_hot, and start-up 33.6 us at
-slow_cold. In that run the model bench's Gm sweep did not converge at
-slow_cold, so the model rows there gave no figure; 69a9d5b walks the sweep out
-from the operating point first. The DAC array's rows come from `signoff sim`
-of 9fffbdc, whose array is the final one. A clean-clone run of the final
-tree was still running when these records were written.
+Changes after that run: the bias's cascode gates take VREF through a
+1 MOhm, 5 pF low-pass, because VREF reached the regulation loop through them
+and the bias-loop bench read 75.9 deg where the loop broken at its feedback
+gate reads 53.7 deg; the model bench's Gm sweep runs at tolerances that the
+cold corner can meet; the bias's reference outputs for the input Gm and ota1
+run at 2 and 1 units instead of 5 and 2; and the cycle counter and the
+decimator were added.
 
-The one row that is not met is the project's ratio of the noise at 1111 to
-that at 1010, 1.24 at tt against 1.15, after three recorded attempts on the
-array and one on the bias; it stands in `signoff/pending` with its figure, so
-a clean run ends `SIGNOFF OPEN`. The pending list also holds two finds of the
-review of this change, the bias loop's gain margin and the compensation
-unit's spread over mismatch, which no row reads. The stretch row is printed
-and gates nothing.
+A clean-clone run of `bash .ci/run` on 546cac3, which holds all of these, was
+started with the machine to itself apart from one last helper run. The
+counter makes each transistor loop about 2.6 times slower and the power
+bench with the decimator's kit cells takes about 32 minutes, so the run
+was still in its loop benches after 55 minutes, when these records were
+written, and no verdict of it is recorded. The benches that it had finished
+read:
 
-`make spectrum` was started on the circuits of 7ee3760. Sharing the machine
-with two clean-clone runs, its 4096-cycle run at -3 dBFS finished, and its
-three 8192-cycle runs had not finished when these records were written, so
-the transistor spectra in the design notes and `doc/spectrum.csv` are still
-those of the earlier tree, and the records say so.
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| total power | at most 250 uW | 241.48 uW (238.83 uW modulator, 2.65 uW decimator) | tt | schematic + extracted array + kit cells |
+| total power with the logic (project row) | at most 240 uW | 241.48 uW, not met, pending | tt | the same |
+| noise, worse DAC state | at most 3.5 uV | 3.028 uV at fast_hot, 3.159 uV at the highest R x C | | schematic + extracted array |
+| noise at 1111 over 1010 (project row) | at most 1.15 at tt | 1.243, not met, pending | tt | schematic + extracted array |
+| PSRR, 20 mismatch samples a corner | at least 60 dB | 81.82 dB | slow_cold | schematic + extracted array |
+| HD3 of the input Gm | at most -80 dBc | -85.06 dBc | slow_cold | schematic + extracted array |
+| offset sigma, 30 samples | at most 2.5 mV | 0.99 mV | tt | schematic + extracted array |
+| bias loop phase margin | at least 45 deg | 50.8 deg | fast_hot | schematic + extracted array |
+| gm2's Gm at 0.35 V a side over Gm at zero | at least 0.97 | 0.9737 | slow_cold | schematic |
+| SNDR, model | at least 75 dB | 80.01 dB | slow_cold | model |
+| SNDR, highest R x C (project row) | at least 75 dB | 80.46 dB | slow_cold at 85 C | model |
+| SNDR of the decimated words, highest R x C (project row) | at least 75 dB | 80.24 dB | slow_cold at 85 C | model with its bit-true decimator |
+| bitstream SNDR less the words' SNDR (project row) | at most 1 dB | 0.22 dB | slow_cold at 85 C | model |
+| model's HD3 against the Gm's current (project row) | at most 2 dB | 1.84 dB | fast_hot | model against schematic |
+| logic against the reference models, each of delay chain, counter and decimator | 0 mismatches, 0 unknowns after reset, at least 1000 cycles | 0, 0, at least 2000 cycles | | Icarus, RTL and gates |
+| stock OpenROAD flow, each design | slack at least 0 ns, no violation | setup 481.9 ns, hold 0.246 ns, 0 violations | slow and fast corners | routed layout |
+
+The two rows not met are the project's own, each in `signoff/pending` with
+its figure and attempts; the pending list also holds three finds of the
+reviews and the time of CI. The stretch row is printed and gates nothing.
+
+`make spectrum` ran on the tree of 51b7abd, before the bias's reference
+outputs were cut and before the counter; its figures are in the design notes
+and `doc/spectrum.csv`.
 
 ## Set-up and use
 
@@ -133,7 +162,7 @@ item is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | builds the delay chain netlist and the DAC array's GDS and runs the loop bench at tt, printing the bitstream mean |
+| `make` | builds the netlists of the delay chain, counter and decimator and the DAC array's GDS and runs the loop bench at tt, printing the bitstream mean |
 | `make test` | CI's checks: build, the project's tests, `signoff run` on both configurations, and the pending list |
 | `make fit` | prints the FIR fit, the component values and the behavioural loop at five cases of the kit's R and C |
 | `make layout` | draws the DAC array with Magic into `build/dac_array.gds` |
@@ -145,8 +174,8 @@ item is on the pending list.
 
 `make test` installs numpy, scipy, pytest and matplotlib with pip first.
 Magic and KLayout are needed for the layout, Icarus Verilog for the logic
-bench, and OpenROAD with the kit's stock flow (`$FLOW_HOME`) for the delay
-chain's flow. CI runs `bash .ci/run`, which checks for the tools and then runs
+bench, and OpenROAD with the kit's stock flow (`$FLOW_HOME`) for the logic
+blocks' flow. CI runs `bash .ci/run`, which checks for the tools and then runs
 `make test`, printing each stage's time.
 
 ## Layout of the repository
@@ -154,9 +183,9 @@ chain's flow. CI runs `bash .ci/run`, which checks for the tools and then runs
 | folder | contents |
 |---|---|
 | `design/` | one SPICE subcircuit a block, the top cell `sabrereadout`, the fit script and its inputs |
-| `rtl/` | the delay chain in SystemVerilog, its Yosys script, the SPICE netlist generator, and its testbench with a reference model in `rtl/tb/` |
+| `rtl/` | the delay chain, cycle counter and decimator in SystemVerilog, their Yosys scripts, the SPICE netlist generator, and their testbenches with reference models in `rtl/tb/` |
 | `model/` | the behavioural model of the loop, its block-run decks, the model bench, the amplitude sweep and the datasheet's plots |
-| `flow/` | the script and configuration that take the delay chain through the stock OpenROAD flow |
+| `flow/` | the script and configurations that take the delay chain, counter and decimator through the stock OpenROAD flow |
 | `benches/` | ngspice testbenches, one for each row of the sign-off configuration |
 | `layout/` | the Magic script of the DAC array and the script of its picture |
 | `signoff/` | the sign-off configurations (the modulator, and the DAC array alone), the locked limits and the pending list |
