@@ -118,13 +118,17 @@ cold corner can meet; the bias's reference outputs for the input Gm and ota1
 run at 2 and 1 units instead of 5 and 2; and the cycle counter and the
 decimator were added.
 
-A clean-clone run of `bash .ci/run` on 546cac3, which holds all of these, was
-started with the machine to itself apart from one last helper run. The
-counter makes each transistor loop about 2.6 times slower and the power
-bench with the decimator's kit cells takes about 32 minutes, so the run
-was still in its loop benches after 55 minutes, when these records were
-written, and no verdict of it is recorded. The benches that it had finished
-read:
+A clean-clone run of `bash .ci/run` on 546cac3, which holds all of these,
+ran with the machine to itself apart from one last helper run. The counter
+makes each transistor loop about 2.6 times slower and the power bench with
+the decimator's kit cells takes about 32 minutes, so its sign-off stage took
+3488 s. It ended `SIGNOFF FAIL` because the model bench at slow_cold had not
+finished its transistor loops within the bench's 45-minute time-out, so the
+model rows there gave no figure; the time-out is now 120 minutes, and no run
+with it has finished. Every other row was met or stands in `signoff/pending`,
+the four planted faults were caught (190 s), and the DAC array's own
+configuration did not run, because `make` stopped at the first. The figures
+of that run:
 
 | Row | Limit | Figure | Where | Source |
 |---|---|---|---|---|
@@ -137,7 +141,7 @@ read:
 | offset sigma, 30 samples | at most 2.5 mV | 0.99 mV | tt | schematic + extracted array |
 | bias loop phase margin | at least 45 deg | 50.8 deg | fast_hot | schematic + extracted array |
 | gm2's Gm at 0.35 V a side over Gm at zero | at least 0.97 | 0.9737 | slow_cold | schematic |
-| SNDR, model | at least 75 dB | 80.01 dB | slow_cold | model |
+| SNDR, model | at least 75 dB | 81.24 dB at fast_hot, 81.63 dB at tt; slow_cold timed out (80.01 dB printed before its loops) | | model |
 | SNDR, highest R x C (project row) | at least 75 dB | 80.46 dB | slow_cold at 85 C | model |
 | SNDR of the decimated words, highest R x C (project row) | at least 75 dB | 80.24 dB | slow_cold at 85 C | model with its bit-true decimator |
 | bitstream SNDR less the words' SNDR (project row) | at most 1 dB | 0.22 dB | slow_cold at 85 C | model |
