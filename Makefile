@@ -2,7 +2,7 @@ SIGNOFF_CONFIG := signoff/sabrereadout.toml
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all build deps fit loop test pytest signoff pending clean model-sweep datasheet-plots
+.PHONY: all build deps fit loop test pytest signoff pending clean model-sweep datasheet-plots decimator-plot
 
 all: loop
 
@@ -36,6 +36,11 @@ signoff: build
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
 	signoff run signoff/dac_array.toml | tee build/signoff_dac_array.log
 	@tail -n 1 build/signoff_dac_array.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+# the decimator's response from the rtl's own impulse response in the logic bench
+decimator-plot: deps
+	SIGNOFF_DIR=$(abspath build/logic) $(PYTHON) benches/logic.py
+	$(PYTHON) rtl/tb/decimator_response.py build/logic/decimator_rtl_impulse.txt doc/decimator_response.png
 
 pending:
 	@echo "open items (signoff/pending):"

@@ -397,7 +397,8 @@ so every register is 20 bits wide.
    Magnitude response of the decimator from the RTL's own impulse response
    (half the difference of pairs of logic-bench runs that differ in one bit),
    with the 1 kHz droop and the 7 kHz to 9 kHz alias band marked. Made by
-   ``rtl/tb/decimator_response.py`` from the logic bench's output.
+   ``rtl/tb/decimator_response.py`` from the logic bench's output
+   (``make decimator-plot``).
 
 Typical curves
 --------------

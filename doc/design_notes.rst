@@ -368,6 +368,16 @@ Run times
        - 2500 s (2344 s, 154 s)
        - 42.5 min, the modulator's check alone
        - not recorded
+     * - cycle counter in the loop, decimator in the power bench (546cac3), one helper's runs beside it
+       - 57 s
+       - 3488 s (3298 s, 190 s)
+       - 59.1 min, the modulator's check alone; its model bench at slow_cold passed its 45-minute time-out
+       - not recorded
+
+  In the run of 546cac3 the longest transient that finished was the power
+  bench at tt, 2156 s of analysis. The model bench's loops at slow_cold
+  did not finish in 45 minutes, so the longest transient of that run is
+  longer than that and was not measured.
 
   The last two runs shared the machine with the long spectrum transients, so
   they are longer than a run alone would be; a run alone was not made on the

@@ -174,6 +174,7 @@ item is on the pending list.
 | `make crossings` | runs the block benches and the loop once at the crossings of the corners, outside CI (about 50 minutes on 8 cores) |
 | `make model-sweep` | runs the model's block runs at the highest R x C and at tt and records SNDR, SQNR and HD3 against input amplitude from -20 dBFS to +2 dBFS in `doc/model_sweep.csv` and `doc/model_sweep_tt.csv` |
 | `make spectrum` | runs four transistor loops with a tone (8192 or 4096 cycles, about 90 minutes side by side) and the model on the same input, into `doc/spectrum.csv` and `doc/spectrum_transistors.png` |
+| `make decimator-plot` | runs the logic bench and draws `doc/decimator_response.png` from the RTL's own impulse response |
 | `make datasheet-plots` | makes the datasheet's curves in `doc/` from the sweep, the same block runs and the built GDS |
 
 `make test` installs numpy, scipy, pytest and matplotlib with pip first.
