@@ -236,7 +236,7 @@ runs of the design notes add the cases that no row reaches.
      - schematic + extracted array
    * - phase margin, bias regulation loop
      - at least 45 deg
-     - 75.873 deg at fast_hot
+     - 50.8 deg at fast_hot (clean-clone run of 546cac3)
      - schematic + extracted array
    * - start-up time after a 10 us ramp
      - at most 50 us

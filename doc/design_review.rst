@@ -280,3 +280,8 @@ row says so and the item stands in ``signoff/pending``.
      - moderate
      - BS is taken on the rising edge, and the decimator's constraints take BS's and STROBE's input delays from the routed delay chain and counter in the same flow run.
      - row ``flow_hold`` on the decimator; the logic bench on gates
+   * - F1
+     - The datasheet and README gave the bias loop 75.873 deg, read before the VREF low-pass of E1; the loop has 50.8 deg at fast_hot.
+     - moderate
+     - The figure is taken from the clean-clone run of 546cac3.
+     - row ``bias_loop``

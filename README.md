@@ -90,7 +90,7 @@ table with its curves.
 | total power | at most 250 uW | 245.32 uW | tt | schematic + extracted array | met |
 | phase margin, first integrator | at least 60 deg | 66.346 deg | fast_hot | schematic + extracted array | met |
 | phase margin, common-mode loops (vgcm, ota1, gm2) | at least 45 deg | 61.532 deg | fast_hot | schematic + extracted array | met |
-| phase margin, bias regulation loop | at least 45 deg | 75.873 deg | fast_hot | schematic + extracted array | met, overstated by this bench (see below) |
+| phase margin, bias regulation loop | at least 45 deg | 50.8 deg | fast_hot | schematic + extracted array, clean-clone run of 546cac3 | met |
 | start-up time after a 10 us ramp | at most 50 us | 33.682 us | slow_cold | schematic + extracted array | met |
 | bitstream mean at +50 mV after 100 cycles at +200 mV (project row) | at least 0.47, at most 0.53 | 0.49215 | tt | schematic + extracted array | met |
 | gm2 Gm at +-0.35 V a side over Gm at zero (project row) | at least 0.97 | 0.9737 | slow_cold | schematic | met |
@@ -111,9 +111,8 @@ wrong order (row `logic_failures`) and a reference unit of the drawn DAC array
 strapped to main tap 0 (LVS of `signoff/dac_array.toml`).
 
 Changes after that run: the bias's cascode gates take VREF through a
-1 MOhm, 5 pF low-pass, because VREF reached the regulation loop through them
-and the bias-loop bench read 75.9 deg where the loop broken at its feedback
-gate reads 53.7 deg; the model bench's Gm sweep runs at tolerances that the
+1 MOhm, 5 pF low-pass, because VREF reached the regulation loop through
+them; the model bench's Gm sweep runs at tolerances that the
 cold corner can meet; the bias's reference outputs for the input Gm and ota1
 run at 2 and 1 units instead of 5 and 2; and the cycle counter and the
 decimator were added.
