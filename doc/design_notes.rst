@@ -373,11 +373,24 @@ Run times
        - 3488 s (3298 s, 190 s)
        - 59.1 min, the modulator's check alone; its model bench at slow_cold passed its 45-minute time-out
        - not recorded
+     * - the same with only documents changed (e870ee8), the machine to itself
+       - 88 s
+       - 5194 s (4906 s, 287 s)
+       - 88.4 min, the modulator's check alone; its loop benches at fast_hot, -40 C and 1.62 V passed their 30-minute time-out
+       - not recorded
 
   In the run of 546cac3 the longest transient that finished was the power
   bench at tt, 2156 s of analysis. The model bench's loops at slow_cold
   did not finish in 45 minutes, so the longest transient of that run is
   longer than that and was not measured.
+
+  In the run of e870ee8 the longest transient that finished was the power
+  bench at tt, 2765 s of analysis (48 minutes from its deck to its log),
+  and the model bench took 71 minutes at slow_cold. The loop transients
+  took 17 to 26 minutes each with the load average near eight, against
+  692 s for one loop alone at tt. The loop deck at fast_hot, -40 C and
+  1.62 V did not finish in 30 minutes under that load; the same deck alone
+  on one thread took 649 s and printed figures within its rows' limits.
 
   The last two runs shared the machine with the long spectrum transients, so
   they are longer than a run alone would be; a run alone was not made on the

@@ -123,9 +123,8 @@ makes each transistor loop about 2.6 times slower and the power bench with
 the decimator's kit cells takes about 32 minutes, so its sign-off stage took
 3488 s. It ended `SIGNOFF FAIL` because the model bench at slow_cold had not
 finished its transistor loops within the bench's 45-minute time-out, so the
-model rows there gave no figure; the time-out is now 120 minutes, and no run
-with it has finished. Every other row was met or stands in `signoff/pending`,
-the four planted faults were caught (190 s), and the DAC array's own
+model rows there gave no figure; the time-out is now 120 minutes. Every
+other row was met or stands in `signoff/pending`, the four planted faults were caught (190 s), and the DAC array's own
 configuration did not run, because `make` stopped at the first. The figures
 of that run:
 
@@ -147,6 +146,16 @@ of that run:
 | model's HD3 against the Gm's current (project row) | at most 2 dB | 1.84 dB | fast_hot | model against schematic |
 | logic against the reference models, each of delay chain, counter and decimator | 0 mismatches, 0 unknowns after reset, at least 1000 cycles | 0, 0, at least 2000 cycles | | Icarus, RTL and gates |
 | stock OpenROAD flow, each design | slack at least 0 ns, no violation | setup 481.9 ns, hold 0.246 ns, 0 violations | slow and fast corners | routed layout |
+
+A clean-clone run on e870ee8, which changed only documents, ran with the
+machine to itself. Its model bench finished within the 120 minutes (71
+minutes at slow_cold), but it ended `SIGNOFF FAIL` after 5194 s of sign-off
+because the loop benches at fast_hot, -40 C and 1.62 V passed signoff's
+30-minute time-out for a deck under the load of the other runs; the
+positive loop deck there, run alone on one thread, took 649 s and printed
+figures within those rows' limits (mean 0.49999, x1 peak 0.310 V, no wrong
+decision). That run also read the bias loop's phase margin as 50.785
+deg at fast_hot. The design notes give its times.
 
 The two rows not met are the project's own, each in `signoff/pending` with
 its figure and attempts; the pending list also holds three finds of the
