@@ -154,8 +154,7 @@ because the loop benches at fast_hot, -40 C and 1.62 V passed signoff's
 30-minute time-out for a deck under the load of the other runs; the
 positive loop deck there, run alone on one thread, took 649 s and printed
 figures within those rows' limits (mean 0.49999, x1 peak 0.310 V, no wrong
-decision). That run also read the bias loop's phase margin as 50.785
-deg at fast_hot. The design notes give its times.
+decision). The design notes give its times.
 
 The two rows not met are the project's own, each in `signoff/pending` with
 its figure and attempts; the pending list also holds three finds of the
